@@ -1,0 +1,32 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= typ
+
+.PHONY: all rtl convert3 unit test sim clean
+
+all: rtl
+
+# d_cosim loads the first root module of the .vvp, so the top is named
+rtl: build/rtl/flocdc_ctrl.vvp
+
+build/rtl/flocdc_ctrl.vvp: rtl/flocdc_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s flocdc_ctrl -o $@ $<
+
+# three-point conversion at one corner, with its codes
+convert3: rtl
+	signoff sim signoff/flocdc.toml convert3 --corner $(CORNER)
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -t .
+
+# the Python tests, then every signoff configuration, whole
+test: rtl unit
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow
+sim: rtl
+	signoff sim signoff/flocdc.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,43 @@
+* flocdc mismatch: input offset and output common mode of OTA1 on its own bias
+* The mismatch sections mark the deck as one that draws mismatch, and also serve a hand run.
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+vdda vdda 0 {vdd}
+
+xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm bias
+xota vdda 0 inp vcm outp outn outp outn vbp1 vbn1 vcp vcn vdda 0 ota1
+
+* DC loop
+* INP is driven to Vcm plus half the output difference, so both outputs settle at the common
+* mode as they do while integrating, and V(INP) - V(INN) is the offset with the loop closed.
+bloop inp 0 v = v(vcm) + (v(outn) - v(outp)) / 2
+
+.control
+op
+let offset_mv = (v(inp) - v(vcm)) * 1e3
+let cm = (v(outp) + v(outn)) / 2
+let difference_mv = (v(outp) - v(outn)) * 1e3
+let vcm = v(vcm)
+echo "sample: output cm $&cm V, difference $&difference_mv mV, vcm $&vcm V"
+echo "ota1_offset_mv = $&offset_mv"
+set sample = "$&cm"
+
+* nominal common mode
+* With mm_ok = 0 the kit's devices draw no mismatch, so the same deck gives the nominal value.
+alterparam sg13_lv_nmos mm_ok = 0
+alterparam sg13_lv_pmos mm_ok = 0
+alterparam rppd mm_ok = 0
+alterparam cap_cmim mm_ok = 0
+reset
+op
+let nominal = (v(outp) + v(outn)) / 2
+let ota1_cm_mv = ($sample - nominal) * 1e3
+echo "nominal: output cm $&nominal V"
+echo "ota1_cm_mv = $&ota1_cm_mv"
+.endc
+
+.end

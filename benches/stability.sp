@@ -1,0 +1,438 @@
+* flocdc stability: differential and common-mode loop gain of OTA1 and OTA2 in their integrator networks
+.option method=gear reltol=1e-4
+
+vdda vdda 0 {vdd}
+
+* integrator 1 around OTA1
+* The differential loop is broken between the summing node SUM and the INP gate, and the
+* common-mode loop between the outputs and the CMFB gates CMP and CMN. Because Cint1 and the
+* top plates give the summing node no DC path, LSERVO (1e12 H, open above 1 Hz) ties it to a
+* dependent source that sits at Vcm when the outputs are balanced, so the operating point is the
+* integrating one with both outputs at the OTA's own common mode.
+.subckt int1_loop vdda vssa p1 p1b p2 p2b rst rstb trk trkb dfwd dret dcur cfwd cret ccur
++ cx=1p dac=0 cac=0 dic=0 cic=0
+xbias vdda vssa vdda vssa vbp vbn vbp2 vbn2 vcp vcn vcm bias
+xota vdda vssa gate inn outp outn cmp cmn vbp vbn vcp vcn vdda vssa ota1
+
+* loop breaks
+vdiff gate sum dc 0 ac {dac}
+idiff vssa gate dc 0 ac {dic}
+vcmp cmp outp dc 0 ac {cac}
+vcmn cmn outn dc 0 ac {cac}
+icmp vssa cmp dc 0 ac {cic}
+icmn vssa cmn dc 0 ac {cic}
+edfwd dfwd vssa gate vssa 1
+edret dret vssa sum vssa 1
+bdcur dcur vssa v = i(vdiff)
+bccur ccur vssa v = (i(vcmp) + i(vcmn)) / 2
+bcfwd cfwd vssa v = (v(cmp) + v(cmn)) / 2
+bcret cret vssa v = (v(outp) + v(outn)) / 2
+binputs inputs vssa v = (v(gate) + v(inn)) / 2
+
+* DC paths, open at AC
+bservo servo vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
+lservo servo sum 1e12
+lhold vcm inn 1e12
+
+* sensor, pad and on-chip top plates
+csensor top vssa {cx}
+cpad top vssa 0.2p
+cwcx top vssa 60f
+cwtop top vssa 50f
+xcref1 top refbot cap_cmim w=9.95u l=9.95u
+xcref2 top refbot cap_cmim w=9.95u l=9.95u
+xcref3 top refbot cap_cmim w=9.95u l=9.95u
+xcref4 top refbot cap_cmim w=9.95u l=9.95u
+xcref5 top refbot cap_cmim w=9.95u l=9.95u
+xcref6 top refbot cap_cmim w=9.95u l=9.95u
+xcref7 top refbot cap_cmim w=9.95u l=9.95u
+xcref8 top refbot cap_cmim w=9.95u l=9.95u
+xcoff1 top offbot cap_cmim w=9.95u l=9.95u
+xcoff2 top offbot cap_cmim w=9.95u l=9.95u
+xcoff3 top offbot cap_cmim w=9.95u l=9.95u
+xcoff4 top offbot cap_cmim w=9.95u l=9.95u
+xcoff5 top offbot cap_cmim w=9.95u l=9.95u
+xcoff6 top offbot cap_cmim w=9.95u l=9.95u
+xcped top pedbot cap_cmim w=9.95u l=9.95u
+
+* bottom-plate drivers at rest
+xmrp refbot vssa vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmrn refbot vssa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmop offbot vssa vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmon offbot vssa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpp pedbot vdda vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpn pedbot vdda vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* top-plate switches
+xmtvn top p1 vcm vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtvp top p1b vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmtin top p2 sum vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtip top p2b sum vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* negative input on Chold
+xmhn inn p1 vcm vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmhp inn p1b vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xchold inn vssa cap_cmim w=52.9u l=52.9u
+
+* integrating capacitor and dummy
+xcint sum outn cap_cmim w=115.4u l=115.4u
+xcdum outp vssa cap_cmim w=48.25u l=48.25u
+
+* reset switches
+xmrin sum rst vcm vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrip sum rstb vcm vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmron outp rst outn vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrop outp rstb outn vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wires of integrator 1 and of U1P, U1N at the top level
+cwinp sum vssa 15f
+cwinn inn vssa 15f
+cwoutp outp vssa 50f
+cwoutn outn vssa 50f
+
+* Cs2 of integrator 2 on each output
+* The right plates' phase-1 switches lead to OTA2's inputs, which are taken as held at Vcm.
+xmapn ap p2 outp vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmapp ap p2b outp vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmann an p2 outn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmanp an p2b outn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbpn bp p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbpp bp p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbnn bn p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbnp bn p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmshn ap p1 an vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmshp ap p1b an vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxpn bp p1 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxpp bp p1b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxnn bn p1 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxnp bn p1b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcsp1 ap bp cap_cmim w=9.95u l=9.95u
+xcsp2 ap bp cap_cmim w=9.95u l=9.95u
+xcsp3 ap bp cap_cmim w=9.95u l=9.95u
+xcsp4 ap bp cap_cmim w=9.95u l=9.95u
+xcsn1 an bn cap_cmim w=9.95u l=9.95u
+xcsn2 an bn cap_cmim w=9.95u l=9.95u
+xcsn3 an bn cap_cmim w=9.95u l=9.95u
+xcsn4 an bn cap_cmim w=9.95u l=9.95u
+rleftp ap vcm 1e12
+rleftn an vcm 1e12
+
+* comparator U1 hold on each output
+xmtp1 outp trk holdp vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtp2 outp trkb holdp vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtn1 outn trk holdn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmtn2 outn trkb holdn vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xchp holdp vssa cap_cmim w=10u l=10u
+xchn holdn vssa cap_cmim w=10u l=10u
+
+* The operating point fails with plates that only leakage defines, so the hold plates keep the
+* output level through 1e12 H, as from the last tracking phase, and the left plates of Cs2
+* (above) get 1e12 ohm to Vcm, which loads an output by well under 1 pA when their switches are on.
+lholdp outp holdp 1e12
+lholdn outn holdn 1e12
+.ends int1_loop
+
+* integrator 2 around OTA2
+* Both inputs carry feedback, so the differential loop is broken at both gates and driven in
+* antiphase. Each summing node gets its own 1e12 H path to a source at Vcm plus half the output
+* difference, which is the integrating operating point with the inputs at Vcm.
+.subckt int2_loop vdda vssa p1 p1b p2 p2b rst rstb dfwd dret dcur cfwd cret ccur
++ dac=0 cac=0 dic=0 cic=0
+xbias vdda vssa vdda vssa vbp1 vbn1 vbp vbn vcp vcn vcm bias
+xota vdda vssa gatep gaten outp outn cmp cmn vbp vbn vcp vcn vdda vssa ota2
+
+* loop breaks
+vdiffp gatep sump dc 0 ac {dac}
+vdiffn gaten sumn dc 0 ac {dac} 180
+idiffp vssa gatep dc 0 ac {dic}
+idiffn vssa gaten dc 0 ac {dic} 180
+vcmp cmp outp dc 0 ac {cac}
+vcmn cmn outn dc 0 ac {cac}
+icmp vssa cmp dc 0 ac {cic}
+icmn vssa cmn dc 0 ac {cic}
+edfwd dfwd vssa gatep gaten 1
+edret dret vssa sump sumn 1
+bdcur dcur vssa v = (i(vdiffp) - i(vdiffn)) / 2
+bccur ccur vssa v = (i(vcmp) + i(vcmn)) / 2
+bcfwd cfwd vssa v = (v(cmp) + v(cmn)) / 2
+bcret cret vssa v = (v(outp) + v(outn)) / 2
+binputs inputs vssa v = (v(gatep) + v(gaten)) / 2
+
+* DC paths, open at AC
+bservop servop vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
+bservon servon vssa v = (v(outp) - v(outn)) / 2 + v(vcm)
+lservop servop sump 1e12
+lservon servon sumn 1e12
+
+* integrator 1 outputs, taken as held at Vcm
+xmapn ap p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmapp ap p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmann an p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmanp an p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbpn bp p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbpp bp p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbnn bn p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbnp bn p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Cs2 onto the crossed inputs
+xmshn ap p1 an vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmshp ap p1b an vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxpn bp p1 sumn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxpp bp p1b sumn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxnn bn p1 sump vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmxnp bn p1b sump vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcsp1 ap bp cap_cmim w=9.95u l=9.95u
+xcsp2 ap bp cap_cmim w=9.95u l=9.95u
+xcsp3 ap bp cap_cmim w=9.95u l=9.95u
+xcsp4 ap bp cap_cmim w=9.95u l=9.95u
+xcsn1 an bn cap_cmim w=9.95u l=9.95u
+xcsn2 an bn cap_cmim w=9.95u l=9.95u
+xcsn3 an bn cap_cmim w=9.95u l=9.95u
+xcsn4 an bn cap_cmim w=9.95u l=9.95u
+rleftp ap vcm 1e12
+rleftn an vcm 1e12
+
+* Cint2, 20 units a side
+xcip1 sumn outp cap_cmim w=9.95u l=9.95u
+xcip2 sumn outp cap_cmim w=9.95u l=9.95u
+xcip3 sumn outp cap_cmim w=9.95u l=9.95u
+xcip4 sumn outp cap_cmim w=9.95u l=9.95u
+xcip5 sumn outp cap_cmim w=9.95u l=9.95u
+xcip6 sumn outp cap_cmim w=9.95u l=9.95u
+xcip7 sumn outp cap_cmim w=9.95u l=9.95u
+xcip8 sumn outp cap_cmim w=9.95u l=9.95u
+xcip9 sumn outp cap_cmim w=9.95u l=9.95u
+xcip10 sumn outp cap_cmim w=9.95u l=9.95u
+xcip11 sumn outp cap_cmim w=9.95u l=9.95u
+xcip12 sumn outp cap_cmim w=9.95u l=9.95u
+xcip13 sumn outp cap_cmim w=9.95u l=9.95u
+xcip14 sumn outp cap_cmim w=9.95u l=9.95u
+xcip15 sumn outp cap_cmim w=9.95u l=9.95u
+xcip16 sumn outp cap_cmim w=9.95u l=9.95u
+xcip17 sumn outp cap_cmim w=9.95u l=9.95u
+xcip18 sumn outp cap_cmim w=9.95u l=9.95u
+xcip19 sumn outp cap_cmim w=9.95u l=9.95u
+xcip20 sumn outp cap_cmim w=9.95u l=9.95u
+xcin1 sump outn cap_cmim w=9.95u l=9.95u
+xcin2 sump outn cap_cmim w=9.95u l=9.95u
+xcin3 sump outn cap_cmim w=9.95u l=9.95u
+xcin4 sump outn cap_cmim w=9.95u l=9.95u
+xcin5 sump outn cap_cmim w=9.95u l=9.95u
+xcin6 sump outn cap_cmim w=9.95u l=9.95u
+xcin7 sump outn cap_cmim w=9.95u l=9.95u
+xcin8 sump outn cap_cmim w=9.95u l=9.95u
+xcin9 sump outn cap_cmim w=9.95u l=9.95u
+xcin10 sump outn cap_cmim w=9.95u l=9.95u
+xcin11 sump outn cap_cmim w=9.95u l=9.95u
+xcin12 sump outn cap_cmim w=9.95u l=9.95u
+xcin13 sump outn cap_cmim w=9.95u l=9.95u
+xcin14 sump outn cap_cmim w=9.95u l=9.95u
+xcin15 sump outn cap_cmim w=9.95u l=9.95u
+xcin16 sump outn cap_cmim w=9.95u l=9.95u
+xcin17 sump outn cap_cmim w=9.95u l=9.95u
+xcin18 sump outn cap_cmim w=9.95u l=9.95u
+xcin19 sump outn cap_cmim w=9.95u l=9.95u
+xcin20 sump outn cap_cmim w=9.95u l=9.95u
+
+* reset switches
+xmrpn sump rst vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrpp sump rstb vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrnn sumn rst vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrnp sumn rstb vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmron outp rst outn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrop outp rstb outn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* comparator U2 pair and wires
+xmu2p dp outp tail vssa sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmu2n dn outn tail vssa sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmtail tail vssa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrc dp vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrd dn vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+cwoutp outp vssa 40f
+cwoutn outn vssa 40f
+.ends int2_loop
+
+* cases, one per run
+* Each case is simulated alone, because the operating point of all twelve together does not
+* converge and the transient fallback cannot settle through the 1e12 H paths.
+* Ports after the supplies: P1 P1B P2 P2B RST RSTB, then TRK TRKB for integrator 1. Reset is
+* taken with the clock stopped, so P2 and TRK are high as well.
+* Every case has two copies, one driven by a voltage and one by a current at the break, and the
+* loop gain is combined from both (Middlebrook's double injection). Voltage injection alone is not
+* enough here, because the input gates of OTA1 load the summing node with about as much
+* capacitance as the node has to ground in the hold phase.
+.param which=1
+
+* The hold cases at the slow corner need far more Newton iterations than the default 100.
+.option itl1=5000
+.if (which == 1)
+xota1_integrate_cx1p0 vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ fwd_ota1_integrate_cx1p0 ret_ota1_integrate_cx1p0 spare1 spare2 spare3 spare4 int1_loop cx=1.0p dac=1
+xota1_integrate_cx1p0_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare5 spare6 cur_ota1_integrate_cx1p0 spare7 spare8 spare9 int1_loop cx=1.0p dic=1
+.endif
+.if (which == 2)
+xota1_integrate_cx1p6 vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ fwd_ota1_integrate_cx1p6 ret_ota1_integrate_cx1p6 spare10 spare11 spare12 spare13 int1_loop cx=1.6p dac=1
+xota1_integrate_cx1p6_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare14 spare15 cur_ota1_integrate_cx1p6 spare16 spare17 spare18 int1_loop cx=1.6p dic=1
+.endif
+.if (which == 3)
+xota1_hold vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
++ fwd_ota1_hold ret_ota1_hold spare19 spare20 spare21 spare22 int1_loop cx=1.0p dac=1
+xota1_hold_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
++ spare23 spare24 cur_ota1_hold spare25 spare26 spare27 int1_loop cx=1.0p dic=1
+.endif
+.if (which == 4)
+xota1_integrate_cx1p0_cm vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare28 spare29 spare30 fwd_ota1_integrate_cx1p0_cm ret_ota1_integrate_cx1p0_cm spare31 int1_loop cx=1.0p cac=1
+xota1_integrate_cx1p0_cm_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare32 spare33 spare34 spare35 spare36 cur_ota1_integrate_cx1p0_cm int1_loop cx=1.0p cic=1
+.endif
+.if (which == 5)
+xota1_integrate_cx1p6_cm vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare37 spare38 spare39 fwd_ota1_integrate_cx1p6_cm ret_ota1_integrate_cx1p6_cm spare40 int1_loop cx=1.6p cac=1
+xota1_integrate_cx1p6_cm_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare41 spare42 spare43 spare44 spare45 cur_ota1_integrate_cx1p6_cm int1_loop cx=1.6p cic=1
+.endif
+.if (which == 6)
+xota1_hold_cm vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
++ spare46 spare47 spare48 fwd_ota1_hold_cm ret_ota1_hold_cm spare49 int1_loop cx=1.0p cac=1
+xota1_hold_cm_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
++ spare50 spare51 spare52 spare53 spare54 cur_ota1_hold_cm int1_loop cx=1.0p cic=1
+.endif
+.if (which == 7)
+xota1_reset_cm vdda 0 0 vdda vdda 0 vdda 0 vdda 0
++ spare55 spare56 spare57 fwd_ota1_reset_cm ret_ota1_reset_cm spare58 int1_loop cx=1.0p cac=1
+xota1_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0 vdda 0
++ spare59 spare60 spare61 spare62 spare63 cur_ota1_reset_cm int1_loop cx=1.0p cic=1
+.endif
+.if (which == 8)
+xota2_integrate vdda 0 vdda 0 0 vdda 0 vdda
++ fwd_ota2_integrate ret_ota2_integrate spare64 spare65 spare66 spare67 int2_loop dac=1
+xota2_integrate_current vdda 0 vdda 0 0 vdda 0 vdda
++ spare68 spare69 cur_ota2_integrate spare70 spare71 spare72 int2_loop dic=1
+.endif
+.if (which == 9)
+xota2_hold vdda 0 0 vdda vdda 0 0 vdda
++ fwd_ota2_hold ret_ota2_hold spare73 spare74 spare75 spare76 int2_loop dac=1
+xota2_hold_current vdda 0 0 vdda vdda 0 0 vdda
++ spare77 spare78 cur_ota2_hold spare79 spare80 spare81 int2_loop dic=1
+.endif
+.if (which == 10)
+xota2_integrate_cm vdda 0 vdda 0 0 vdda 0 vdda
++ spare82 spare83 spare84 fwd_ota2_integrate_cm ret_ota2_integrate_cm spare85 int2_loop cac=1
+xota2_integrate_cm_current vdda 0 vdda 0 0 vdda 0 vdda
++ spare86 spare87 spare88 spare89 spare90 cur_ota2_integrate_cm int2_loop cic=1
+.endif
+.if (which == 11)
+xota2_hold_cm vdda 0 0 vdda vdda 0 0 vdda
++ spare91 spare92 spare93 fwd_ota2_hold_cm ret_ota2_hold_cm spare94 int2_loop cac=1
+xota2_hold_cm_current vdda 0 0 vdda vdda 0 0 vdda
++ spare95 spare96 spare97 spare98 spare99 cur_ota2_hold_cm int2_loop cic=1
+.endif
+.if (which == 12)
+xota2_reset_cm vdda 0 0 vdda vdda 0 vdda 0
++ spare100 spare101 spare102 fwd_ota2_reset_cm ret_ota2_reset_cm spare103 int2_loop cac=1
+xota2_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0
++ spare104 spare105 spare106 spare107 spare108 cur_ota2_reset_cm int2_loop cic=1
+.endif
+
+.control
+set names = ( ota1_integrate_cx1p0 ota1_integrate_cx1p6 ota1_hold ota1_integrate_cx1p0_cm ota1_integrate_cx1p6_cm ota1_hold_cm ota1_reset_cm ota2_integrate ota2_hold ota2_integrate_cm ota2_hold_cm ota2_reset_cm )
+set figures = ( ota1_pm_deg ota1_cm_pm_deg ota2_pm_deg ota2_cm_pm_deg )
+set last = ( 3 7 9 12 )
+set group = 1
+set worst = 1000
+set settled = 1
+
+foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+  set case = $names[$index]
+  alterparam which = $index
+  reset
+
+  * operating point
+  * A transient fallback leaves the 1e12 H paths open, so the point is checked, not trusted.
+  op
+  let outp = v(x{$case}.outp)
+  let outn = v(x{$case}.outn)
+  let inputs = v(x{$case}.inputs)
+  let vcm = v(x{$case}.vcm)
+  echo "$case operating point: outputs $&outp $&outn V, inputs $&inputs V, vcm $&vcm V"
+  set good = 1
+  if abs(outp - outn) > 0.05 | abs(inputs - vcm) > 0.02 | outp < 0.3 | outp > 0.9
+    set good = 0
+  end
+
+  * loop gain from both injections
+  ac dec 50 10 10g
+  let f = real(frequency)
+  let n = length(f)
+  let tv = -v(ret_{$case}) / v(fwd_{$case})
+  let ti = v(cur_{$case}) / (1 - v(cur_{$case}))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+
+  * margin at every 0 dB crossing, the smallest kept
+  let margin = 1000
+  let crossing = 0
+  let k = 1
+  while k < n
+    if (tdb[k-1] >= 0 & tdb[k] < 0) | (tdb[k-1] < 0 & tdb[k] >= 0)
+      let x = tdb[k-1] / (tdb[k-1] - tdb[k])
+      let crossing = exp(ln(f[k-1]) + x * ln(f[k] / f[k-1]))
+      let here = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
+      if here < margin
+        let margin = here
+      end
+    end
+    let k = k + 1
+  end
+
+  * low-frequency loop gain
+  * The 1e12 H paths and the bias lines bend the loop gain below about 100 Hz, so the figure
+  * is the plateau, taken as the peak below the crossover (or over the sweep without one).
+  let top = n - 1
+  if crossing > 0
+    let top = length(f[0, 0]) - 1
+    let k = 0
+    while f[k] < crossing
+      let top = k
+      let k = k + 1
+    end
+  end
+  let gain = vecmax(tdb[0, top])
+
+  if $good = 0
+    echo "$case: operating point is not the integrating one, no margin taken"
+    set settled = 0
+  else
+    if crossing > 0
+      let ugf = crossing / 1e6
+      echo "{$case}_pm_deg = $&margin"
+      echo "{$case}_ugf_mhz = $&ugf"
+      if margin < $worst
+        set worst = "$&margin"
+      end
+    else
+      echo "$case: no crossover, loop gain below 0 dB from 10 Hz to 10 GHz"
+    end
+    echo "{$case}_dc_gain_db = $&gain"
+  end
+
+  * worst case of each OTA and loop
+  * A case without a crossover has no margin, so it is left out.
+  if $index = $last[$group]
+    if $worst < 1000 & $settled = 1
+      echo "$figures[$group] = $worst"
+    end
+    let next = $group + 1
+    set group = "$&next"
+    set worst = 1000
+    set settled = 1
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,38 @@
+* flocdc: wake-up from full power-down, START 1 ns after a CLK rising edge
+.include ../cells/flocdc.sp
+.model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+* START just misses the sampling edge at 3 us, the worst alignment
+VCLK clks 0 pulse(0 {vddd} 1u 2n 2n 998n 2u)
+RCLK clks clk 200
+VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
+RRST rsts rst_n 1k
+VSTART starts 0 pwl(0 0 3.001u 0 3.003u {vddd} 7u {vddd} 7.002u 0)
+RSTART starts start 1k
+VDYN dyns 0 {vddd}
+RDYN dyns dyn_pd 1k
+
+* sensor at mid-scale
+VEXC excs 0 pulse(0 {vdd} 2.06u 10n 10n 990n 2u)
+REXC excs exc 100
+CSENSE exc cx 1.3p
+CPAD cx 0 0.2p
+CEXC exc 0 1p
+
+XDUT vdda 0 vddd 0 cx clk rst_n start dyn_pd
++ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done bs flocdc
+CLD done 0 20f
+CLB bs 0 20f
+
+.option method=gear reltol=1e-4
+.control
+save v(vdda) v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
+tran 2n 45u 0 20n
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.txt v(vdda) v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
+.endc
+.end

@@ -1,0 +1,60 @@
+* int1: first integrator, all signal charge on the positive input
+.subckt int1 VDDA VSSA TOP VCM OUTP OUTN VBP VBN VCP VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB RST RSTB ON ONB
+
+XOTA VDDA VSSA INP INN OUTP OUTN OUTP OUTN VBP VBN VCP VCN ON ONB ota1
+
+* on-chip capacitors, top plates on TOP with the sensor electrode
+XCREF1 TOP REFBOT cap_cmim w=9.95u l=9.95u  ; 150 fF unit, Cref is 8 units
+XCREF2 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCREF3 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCREF4 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCREF5 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCREF6 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCREF7 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCREF8 TOP REFBOT cap_cmim w=9.95u l=9.95u
+XCOFF1 TOP OFFBOT cap_cmim w=9.95u l=9.95u  ; Coff is 6 units
+XCOFF2 TOP OFFBOT cap_cmim w=9.95u l=9.95u
+XCOFF3 TOP OFFBOT cap_cmim w=9.95u l=9.95u
+XCOFF4 TOP OFFBOT cap_cmim w=9.95u l=9.95u
+XCOFF5 TOP OFFBOT cap_cmim w=9.95u l=9.95u
+XCOFF6 TOP OFFBOT cap_cmim w=9.95u l=9.95u
+XCPED TOP PEDBOT cap_cmim w=9.95u l=9.95u  ; pedestal, one unit
+
+* bottom-plate drivers from VDDA, so every charge step is ratiometric
+* Cref rests high and falls on REFDN, Coff rests high and falls on STEP, Cped rests low and rises on STEP.
+XMRP REFBOT REFDN VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1.2 pF settles in a few ns
+XMRN REFBOT REFDN VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMOP OFFBOT STEP VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMON OFFBOT STEP VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPP PEDBOT STEPB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; one unit only
+XMPN PEDBOT STEPB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* top plates: Vcm in phase 1, summing node in phase 2
+XMTVN TOP P1 VCM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to the Chold switch
+XMTVP TOP P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTIN TOP P2 INP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ns with 4 pF of top plates
+XMTIP TOP P2B INP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* negative input holds Vcm from the instant the top plates leave it
+* Its switch opens on the same P1 edge and matches the top-plate switch, so their charge injection cancels.
+XMHN INN P1 VCM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMHP INN P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCHOLD INN VSSA cap_cmim w=52.9u l=52.9u  ; 4.2 pF, at least the top-plate capacitance for its kT/C
+
+* integrating capacitor and the positive output's dummy load
+XCINT INP OUTN cap_cmim w=115.4u l=115.4u  ; 20 pF keeps each output within 70 mV of its common mode
+XCDUM OUTP VSSA cap_cmim w=18.2u l=18.2u  ; 0.5 pF only, so the common-mode loop brings OUTP back within the phase
+
+* reset: inputs to Vcm, outputs shorted
+XMRIN INP RST VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRIP INP RSTB VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRON OUTP RST OUTN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMROP OUTP RSTB OUTN VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* wire estimates
+CWTOP TOP VSSA 50f
+CWINP INP VSSA 15f
+CWINN INN VSSA 15f
+CWOUTP OUTP VSSA 30f
+CWOUTN OUTN VSSA 30f
+.ends int1

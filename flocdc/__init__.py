@@ -1,0 +1,1 @@
+"""Decoder, linearity figures and loop model of the flocdc converter."""

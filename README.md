@@ -1,0 +1,124 @@
+# flocdc
+
+flocdc is a capacitance-to-digital hard macro for a battery-assisted RFID humidity tag on IHP
+SG13G2. It converts a humidity sensor of 1.0 to 1.6 pF into a 12-bit code in 128 cycles of a
+500 kHz clock, with 1 LSB equal to Cref / 4096 (0.293 fF). The converter is a second-order
+incremental switched-capacitor delta-sigma modulator whose OTAs are current-starved
+inverter-based cascodes. Each OTA is switched off in its idle phase by pulling its starving
+gates to the rails, and the whole macro sits in power-down between conversions.
+
+The sensor charge is balanced against on-chip cap_cmim capacitors built from one 150 fF unit:
+Cref (8 units), Coff (6 units) and a pedestal Cped (1 unit). Every charge step uses the full
+supply, so the code is ratiometric:
+
+    mu   = (Cx - Coff + Cped) / Cref
+    CODE = min(4095, round(S * 64 / 129))
+
+where S is the sum of the running sums of the 128 comparator bits. The nominal codes are 853,
+1877 and 2901 at 1.0, 1.3 and 1.6 pF.
+
+## Block diagram
+
+```
+                 VDDA                                                    VDDD
+                  |                                                       |
+   EXC --||-- CX -+--[int1: OTA1, Cint1 20 pF, Chold, Cref/Coff/Cped]-- U1 --+--[int2: OTA2, Cs2, Cint2]-- U2
+       sensor        ^ top plates, bottom-plate drivers     |                              |
+                     |                                      +------> comparator <----------+
+                     |                                       (U1 held, U2 live, StrongARM)
+                     |                                                  | BIT
+   bias (constant gm, rppd, start-up; line followers; Vcm replica) --> OTAs, Vcm
+                     |                                                  |
+   CLK --> phases (P1, P2, STEP, REFDN, STB, TRK, OTA1ON, OTA2ON, RST) <-+--> flocdc_ctrl (SystemVerilog)
+                                                        EN, RUN, RSTI, DYNPD <--'   CODE[11:0], DONE, BS
+```
+
+Integrator 1 takes all the signal charge on its positive input. Its negative input holds Vcm on
+Chold, sampled at the instant the top plates leave Vcm. All bottom plates and the sensor
+excitation step together 60 ns into phase 2, once the bit is known. OTA1 is on in phase 2 and
+OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both on.
+
+| block | file | contents |
+| --- | --- | --- |
+| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA, linear-MOS CMFB on a starved foot, starving-gate drivers |
+| `int1` | `cells/int1.sp` | OTA1, Cint1, Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
+| `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset |
+| `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
+| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir |
+| `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from CLK |
+| `flocdc` | `cells/flocdc.sp` | the top level, with the controller in Icarus through d_cosim and sg13g2_stdcell buffers |
+| `flocdc_ctrl` | `rtl/flocdc_ctrl.sv` | reset, 3 wake cycles, 128 conversion cycles, two accumulators, code |
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| VDDA, VSSA | supply | analog, 1.08 to 1.32 V |
+| VDDD, VSSD | supply | controller, same level as VDDA |
+| CX | analog | sense electrode of the sensor |
+| CLK | input | 500 kHz, 50% duty |
+| RST_N | input | asynchronous reset, active low |
+| START | input | starts a conversion from power-down; the bias starts from START itself |
+| DYN_PD | input | 1 enables in-cycle power-down; registered at START |
+| CODE[11:0] | output | last result |
+| DONE | output | high for one cycle when CODE is new |
+| BS | output | the bitstream, one bit a cycle |
+
+## Results
+
+All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 with the
+kit's models through `signoff sim signoff/flocdc.toml BENCH --corner CORNER` on 2026-12-22, with
+the cells of this commit. The model rows have no figures yet.
+
+| row (limit) | typ | slow | fast | run |
+| --- | --- | --- | --- | --- |
+| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901) | 789 / 1808 / 2828 | 549 / 1474 / 2399 | stopped | convert3 |
+| midpoint error (at most 4 LSB) | 0.5 LSB | 0 LSB | not measured: the 1.3 pF run stops with "timestep too small" at 243 us | convert3 |
+| span error, typical (at most 3 %) | 0.44 % | | | convert3 |
+| span error (at most 15 %) | 0.44 % | 9.67 % | not measured | convert3 |
+| OTA1 phase margin (at least 60 deg) | 76.7 | 78.0 | 78.3 | stability |
+| OTA1 CMFB phase margin (at least 45 deg) | 91.4 | 95.4 | 93.1 | stability |
+| OTA2 phase margin (at least 60 deg) | 75.8 | 75.4 | 78.7 | stability |
+| OTA2 CMFB phase margin (at least 45 deg) | 94.3 | 101.6 | 93.7 | stability |
+| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 | 1.00 | 1.00 | startup |
+| wake-up (at most 10 us) | 10.99 us | 10.99 us | not measured: Vcm still moving at the end of the run | wakeup |
+| power-down current (at most 100 nA, fast) | | | 104.8 nA | powerdown |
+| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 2.3 mV | | | mismatch |
+| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.4 mV | | | mismatch |
+| supply current (at most 16 uA) and power-down ratio (at most 0.88) | see below | | | current |
+
+The supply-current rows are judged in CI by the current bench (two whole conversions, in-cycle
+power-down on and off); its figures are added here from the CI run that made them.
+
+The decoder's code equals the controller's CODE in every conversion above. Every row that is
+missed or not measured stands in `signoff/pending` with its reason, together with the parts not
+built yet (the model, the controller's bench and flow, the drawn core and the planted faults).
+
+A 10-cycle whole-circuit transient (wake plus 10 conversion cycles, 29 us, typical) took 100 s of
+CPU; a whole conversion takes 19 to 20 CPU-minutes, so convert3 takes about an hour a corner.
+CI wall time: recorded below after the run on a clean clone.
+
+## Running it
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
+interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's sign-off
+tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
+everything that failed is on the list in `signoff/pending`.
+
+    make convert3    # three-point conversion at typical, prints the three codes
+    make test        # Python tests, then signoff run on every configuration in signoff/
+
+`.ci/run` installs what is missing, builds the controller from source and runs `make test`.
+`make sim BENCH=wakeup CORNER=slow` runs one bench at one corner while designing.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| `cells/` | one SPICE subcircuit per block, sizes explained beside the devices |
+| `rtl/` | the controller |
+| `benches/` | ngspice decks and their post-processing |
+| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, settling time, ideal loop |
+| `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `signoff/` | the signoff configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the design failures met so far |
