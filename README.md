@@ -85,10 +85,8 @@ the cells of this commit. The model rows have no figures yet.
 | power-down current (at most 100 nA, fast) | | | 104.8 nA | powerdown |
 | OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 2.3 mV | | | mismatch |
 | OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.4 mV | | | mismatch |
-| supply current (at most 16 uA) and power-down ratio (at most 0.88) | see below | | | current |
-
-The supply-current rows are judged in CI by the current bench (two whole conversions, in-cycle
-power-down on and off); its figures are added here from the CI run that made them.
+| supply current over a whole conversion (at most 16 uA) | 12.41 uA | | | current |
+| current with in-cycle power-down over without (at most 0.88) | 0.714 (12.41 / 17.37 uA) | | | current |
 
 The decoder's code equals the controller's CODE in every conversion above. Every row that is
 missed or not measured stands in `signoff/pending` with its reason, together with the parts not
@@ -96,7 +94,8 @@ built yet (the model, the controller's bench and flow, the drawn core and the pl
 
 A 10-cycle whole-circuit transient (wake plus 10 conversion cycles, 29 us, typical) took 100 s of
 CPU; a whole conversion takes 19 to 20 CPU-minutes, so convert3 takes about an hour a corner.
-CI wall time: recorded below after the run on a clean clone.
+`.ci/run` on a clean clone of the commit that added these benches took 62 minutes of wall time
+(219 CPU-minutes on 8 cores) and ended SIGNOFF OPEN, with every open item on the pending list.
 
 ## Running it
 
