@@ -92,8 +92,8 @@ The decoder's code equals the controller's CODE in every conversion above. Every
 missed or not measured stands in `signoff/pending` with its reason, together with the parts not
 built yet (the model, the controller's bench and flow, the drawn core and the planted faults).
 
-A 10-cycle whole-circuit transient (wake plus 10 conversion cycles, 29 us, typical) took 100 s of
-CPU; a whole conversion takes 19 to 20 CPU-minutes, so convert3 takes about an hour a corner.
+A 10-cycle whole-circuit transient (a hand run of `benches/conversion.sp` with the typical header,
+stopped at 29 us: wake plus 10 conversion cycles) took 100 s of CPU; a whole conversion takes 19 to 20 CPU-minutes, so convert3 takes about an hour a corner.
 `.ci/run` on a clean clone of the commit that added these benches took 62 minutes of wall time
 (219 CPU-minutes on 8 cores) and ended SIGNOFF OPEN, with every open item on the pending list.
 
