@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Post-processing of the wakeup bench: wake-up time from START to the first valid cycle."""
+"""Post-processing of the wakeup bench: wake-up time and settling of every bias line."""
 
 import os
 import sys
@@ -11,6 +11,11 @@ from flocdc import settle, waveform  # noqa: E402
 
 LINES = ["v(xdut.vbp1)", "v(xdut.vbn1)", "v(xdut.vbp2)", "v(xdut.vbn2)", "v(xdut.vcp)", "v(xdut.vcn)", "v(xdut.vcm)"]
 PMOS_LINES = ["v(xdut.vbp1)", "v(xdut.vbp2)"]
+WAKES = 2
+
+
+def label(name):
+    return name[len("v(xdut."):-1]
 
 
 def main():
@@ -18,11 +23,25 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
     table = waveform.read_table(folder / "wakeup.txt")
-    wake, settled = settle.wake_time(table, vdd, vddd, LINES, PMOS_LINES)
-    for name in LINES:
-        label = name[len("v(xdut."):-1]
-        print(f"settled_{label}_us = {settled[name] * 1e6:.3f}")
-    print(f"wake_us = {wake * 1e6:.3f}")
+    wakes = settle.wakes(table, vdd, vddd, LINES, PMOS_LINES)
+    if len(wakes) != WAKES:
+        raise ValueError(f"{len(wakes)} wakes in the run, the bench makes {WAKES}")
+
+    failures = []
+    for number, wake in enumerate(wakes, start=1):
+        print(f"wake{number}_start_us = {wake.start * 1e6:.3f}")
+        print(f"wake{number}_us = {wake.time * 1e6:.3f}")
+        for name in LINES:
+            print(f"wake{number}_{label(name)}_at_run_pct = {wake.at_run[name] * 100:.3f}")
+            print(f"wake{number}_{label(name)}_ripple_pct = {wake.ripple[name] * 100:.3f}")
+        failures += [f"wake {number}: {failure}" for failure in wake.failures()]
+
+    # Only a wake whose lines have all settled gives a figure.
+    if failures:
+        for failure in failures:
+            print(f"wakeup: {failure}", file=sys.stderr)
+        sys.exit(1)
+    print(f"wake_us = {max(wake.time for wake in wakes) * 1e6:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,16 +1,19 @@
-* flocdc: wake-up from full power-down, START 1 ns after a CLK rising edge
+* flocdc: wake-up from full power-down, START just before and just after the sampling CLK edge
 .include ../cells/flocdc.sp
 .model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
 
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vddd}
 
-* START just misses the sampling edge at 3 us, the worst alignment
+* two wakes in one run
+* START rises 10 ns before the sampling edge at 3 us, which leaves the bias the least time. RST_N
+* then puts the macro back into full power-down from 41.5 to 49.5 us, and START rises again 1 ns
+* after the edge at 51 us, which gives the longest delay.
 VCLK clks 0 pulse(0 {vddd} 1u 2n 2n 998n 2u)
 RCLK clks clk 200
-VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
+VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd} 41.5u {vddd} 41.502u 0 49.5u 0 49.502u {vddd})
 RRST rsts rst_n 1k
-VSTART starts 0 pwl(0 0 3.001u 0 3.003u {vddd} 7u {vddd} 7.002u 0)
+VSTART starts 0 pwl(0 0 2.990u 0 2.992u {vddd} 5u {vddd} 5.002u 0 51.001u 0 51.003u {vddd} 55u {vddd} 55.002u 0)
 RSTART starts start 1k
 VDYN dyns 0 {vddd}
 RDYN dyns dyn_pd 1k
@@ -29,10 +32,10 @@ CLB bs 0 20f
 
 .option method=gear reltol=1e-4
 .control
-save v(vdda) v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
-tran 2n 45u 0 20n
+save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
+tran 2n 91u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(vdda) v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
+wrdata wakeup.txt v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
 .endc
 .end

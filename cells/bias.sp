@@ -1,15 +1,9 @@
 * bias: constant-gm core, buffered starving-gate lines, cascode gate biases and the Vcm replica
 .subckt bias VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM
 
-* enable and wake logic
+* enable
 XMENP ENB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
 XMENN ENB EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
-XMWKP1 WAKEB WAKE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; NAND of WAKE and EN
-XMWKP2 WAKEB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; NAND of WAKE and EN
-XMWKN1 WAKEB WAKE WAKESTACK VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; NAND of WAKE and EN
-XMWKN2 WAKESTACK EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; NAND of WAKE and EN
-XMWIP WAKEON WAKEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long, it leaks in power-down
-XMWIN WAKEON WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
 
 * constant-gm core
 XMCN1 NGATE NGATE VSSA VSSA sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit finger, weak inversion
@@ -60,7 +54,6 @@ XMOFF15 QSN ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMOFF16 FVFGATE ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
 XMOFF17 FVFREF ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
 XMOFF18 PREP EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
-XMOFF19 QSNW ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
 XMOFF20 CTATGATE ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
 
 * PMOS line reference
@@ -141,25 +134,17 @@ XCM2 VCM VSSA cap_cmim w=28.8u l=28.8u  ; same as XCM1
 XCM3 VCM VSSA cap_cmim w=28.8u l=28.8u  ; same as XCM1
 XCM4 VCM VSSA cap_cmim w=28.8u l=28.8u  ; same as XCM1
 
-* replica wake fingers
-* During WAKE extra fingers run beside the replica and its foot (3 x) and beside the cascode
-* diodes (7 x), all at the same density, so nothing moves when they drop out. The wake fingers return through
-* their own flipped follower and reference: one shared foot would sit a few mV higher under four
-* times the current, and a shared reference would carry the switch-off edge into FVFREF. The PMOS
-* switch sits where its drop costs only headroom.
-XMWFBS FVWS WAKEB VDDA VDDA sg13_lv_pmos w=4u l=0.5u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u  ; wake switch
-XMWFB FVFGATEW PREP FVWS VDDA sg13_lv_pmos w=0.9u l=1u ng=3 as=0.204p ad=0.204p ps=2.56u pd=2.56u  ; 3 x XMFB
-XMWFRB FVFREFW PREP FVWS VDDA sg13_lv_pmos w=1.8u l=1u ng=3 as=0.408p ad=0.408p ps=3.76u pd=3.76u  ; 3 x XMFRB
-XMWFR FVFREFW FVFREFW VSSA VSSA sg13_lv_nmos w=0.9u l=6u ng=3 as=0.204p ad=0.204p ps=2.56u pd=2.56u  ; 3 x XMFR
-XMWFV FVFGATEW FVFREFW QSNW VSSA sg13_lv_nmos w=120u l=0.5u ng=24 as=22.1p ad=20.4p ps=138.84u pd=128.16u  ; 3 x XMFV
-XMWFN QSNW WAKEON WSINK VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; wake switch, inside the follower loop
-XMWFS WSINK FVFGATEW VSSA VSSA sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u  ; 4 x XMFS, its load is 3.7 x
-XMWQ1 QSPWS PREP VDDA VDDA sg13_lv_pmos w=39.6u l=1u ng=33 as=6.936p ad=6.936p ps=52.36u pd=52.36u  ; 3 x XMQ1
-XMWQS QSPW WAKEB QSPWS VDDA sg13_lv_pmos w=8u l=0.5u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u  ; wake switch
-XMWQ2 QPAW VCM QSPW VDDA sg13_lv_pmos w=48u l=2u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u  ; 3 x XMQ2
-XMWQ3 VCM VCP QPAW VDDA sg13_lv_pmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u  ; 3 x XMQ3
-XMWQ4 VCM VCN QNAW VSSA sg13_lv_nmos w=24u l=1u ng=6 as=5.44p ad=4.08p ps=34.72u pd=26.04u  ; 3 x XMQ4
-XMWQ5 QNAW VCM QSNW VSSA sg13_lv_nmos w=48u l=2u ng=12 as=9.52p ad=8.16p ps=60.76u pd=52.08u  ; 3 x XMQ5
+* Vcm pull-up
+* The replica sources only its own 2 uA, while each phase-1 bottom-plate return can pull up to
+* 1.1 pC out of Vcm. XMVF follows a static copy of Vcm (VCMCOPY, a diode at the replica input's
+* density) one diode drop up, so it idles at 0.4 uA and sources tens of uA once Vcm dips.
+* It also charges the reservoir at wake-up, so the replica needs no wake fingers.
+XMVB VCMTAP PREP VDDA VDDA sg13_lv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; one replica finger
+XMVC VCMCOPY VCMCOPY QSN VSSA sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; replica input density
+XMVD VCMTAP VCMTAP VCMCOPY VSSA sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; one follower finger
+XMVS VFDRAIN EN VDDA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; leakage stack, XMVF alone leaks 18 nA at fast
+XMVF VFDRAIN VCMTAP VCM VSSA sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.68p ps=2.68u pd=5.36u  ; two follower fingers, source on Vcm
+XMOFF21 VCMTAP ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
 
 * cascode gate diodes on the held foot
 * VCP is a sparse diode, so its gate voltage is below that of the replica input by the density
@@ -169,16 +154,6 @@ XMPB VCP PREP VDDA VDDA sg13_lv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.0
 XMPD VCP VCP QSN VSSA sg13_lv_nmos w=12u l=2u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u  ; sparse, about 0.1 V below Vcm
 XMNB VCN PREP VDDA VDDA sg13_lv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; one replica finger
 XMND VCN VCN QSN VSSA sg13_lv_nmos w=0.4u l=14u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u  ; dense, about 0.16 V above Vcm
-
-* cascode gate wake fingers
-XMWPS VCPWS WAKEB VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; wake switch
-XMWPB VCP PREP VCPWS VDDA sg13_lv_pmos w=8.4u l=1u ng=7 as=1.632p ad=1.632p ps=12.32u pd=12.32u  ; 7 x XMPB
-XMWPD VCP VCP VCPWD VSSA sg13_lv_nmos w=84u l=2u ng=14 as=16.32p ad=14.28p ps=101.44u pd=88.76u  ; 7 x XMPD
-XMWPN VCPWD WAKEON QSNW VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; keeps the idle fingers from pulling on VCP
-XMWNS VCNWS WAKEB VDDA VDDA sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; wake switch
-XMWNB VCN PREP VCNWS VDDA sg13_lv_pmos w=8.4u l=1u ng=7 as=1.632p ad=1.632p ps=12.32u pd=12.32u  ; 7 x XMNB
-XMWND VCN VCN VCNWD VSSA sg13_lv_nmos w=2.8u l=14u ng=7 as=0.544p ad=0.544p ps=5.92u pd=5.92u  ; 7 x XMND
-XMWNN VCNWD WAKEON QSNW VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; keeps the idle fingers from pulling on VCN
 
 * wire load estimates
 CWBP1 VBP1 VSSA 30f  ; wire load estimate

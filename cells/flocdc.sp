@@ -25,14 +25,16 @@ AOUT [den drsti drun ddynpd dc11 dc10 dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dd
 XOEN EN ENO VDDD VSSD sg13g2_buf_2
 XORSTI RSTI RSTIO VDDD VSSD sg13g2_buf_2
 XORUN RUN RUNO VDDD VSSD sg13g2_buf_1
-XODYN DYNPD DYNPDO VDDD VSSD sg13g2_buf_1
-XOWAKE WAKE EN RSTI VDDD VSSD sg13g2_and2_1
+* in-cycle power-down only while converting
+XODYN DYNPD DYNPDO RUNO VDDD VSSD sg13g2_and2_1
 
-* analog clock, from the pin through its own buffer on VDDA
-XACLK CLKA CLK VDDA VSSA sg13g2_buf_2
+* analog clock, gated on VDDD
+* CLKA is held high while not converting (phase 1, as in wake), so no clock edge reaches a gate
+* on VDDA in power-down.
+XACLK CLKA CLK RSTI VDDD VSSD sg13g2_or2_1
 
 * analog blocks
-XBIAS VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM bias
+XBIAS VDDA VSSA EN VSSA VBP1 VBN1 VBP2 VBN2 VCP VCN VCM bias
 XPH VDDA VSSA CLKA EN RUN RSTI DYNPD BIT P1 P1B P2 P2B STEP STEPB REFDN REFDNB
 + OTA1ON OTA1ONB OTA2ON OTA2ONB STB TRK TRKB RST RSTB phases
 XINT1 VDDA VSSA CX VCM U1P U1N VBP1 VBN1 VCP VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB RST RSTB

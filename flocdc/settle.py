@@ -1,72 +1,129 @@
-"""Wake-up time of the bias lines, read from a whole-circuit transient."""
+"""Wake-up time and settling of the bias lines, read from a whole-circuit transient.
+
+A line is judged at the ends of the clock phases, 10 ns before each CLK edge. Its settled
+value is the mean over the last conversion cycles of a wake, taken separately for the ends of
+phase 1 and of phase 2, so a ripple that follows the bitstream is averaged and not read as
+motion. The tolerance is 1% of the line's distance from its rail (VDDA for a PMOS gate line,
+ground otherwise)."""
+
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from .waveform import falling_edges
 
 TOLERANCE = 0.01
-REFERENCE_SAMPLES = 5
+REFERENCE_CYCLES = 8
+MINIMUM_CYCLES = 12
 SAMPLE_BEFORE_EDGE = 10e-9
 
 
-def first_rise(time, values, threshold, name):
-    """Return the first time a signal rises through the threshold."""
-    time = np.asarray(time, dtype=float)
+@dataclass
+class Wake:
+    """One wake: START and RUN rising, and each line's worst deviation as a fraction."""
+
+    start: float
+    run: float
+    at_run: dict = field(default_factory=dict)
+    ripple: dict = field(default_factory=dict)
+
+    @property
+    def time(self):
+        return self.run - self.start
+
+    def failures(self, tolerance=TOLERANCE):
+        """Return a line for every deviation over the tolerance."""
+        found = []
+        for name, deviation in self.at_run.items():
+            if deviation > tolerance:
+                found.append(f"{name} is {deviation * 100:.2f}% off its settled value when RUN rises")
+        for name, deviation in self.ripple.items():
+            if deviation > tolerance:
+                found.append(f"{name} moves {deviation * 100:.2f}% off its settled value while converting")
+        return found
+
+
+def rising_edges(time, values, vddd):
+    """Return the times at which a logic signal rises through VDDD / 2, with the same
+    hysteresis as the falling edges."""
+    return falling_edges(time, vddd - np.asarray(values, dtype=float), vddd)
+
+
+def checked(values, name):
     values = np.asarray(values, dtype=float)
-    above = values > threshold
-    crossings = np.flatnonzero(~above[:-1] & above[1:])
-    if crossings.size == 0:
-        raise ValueError(f"{name} never rises through {threshold:.3f} V")
-    before = crossings[0]
-    fraction = (threshold - values[before]) / (values[before + 1] - values[before])
-    return float(time[before] + fraction * (time[before + 1] - time[before]))
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} holds values that are not numbers")
+    return values
 
 
-def settled_index(samples, reference, scale, tolerance=TOLERANCE):
-    """Return the index of the first sample from which every later one stays within
-    tolerance * scale of the reference."""
-    outside = np.flatnonzero(np.abs(np.asarray(samples, dtype=float) - reference) > tolerance * scale)
-    return 0 if outside.size == 0 else int(outside[-1]) + 1
+def settled_value(reference, rail, name):
+    """Return the mean of a line's reference samples and its scale for the tolerance.
 
-
-def line_settling(instants, samples, rail, name, tolerance=TOLERANCE):
-    """Return the instant from which one line stays within tolerance of its final value.
-
-    The final value is the median of the last samples, and the tolerance is taken on the
-    line's distance from its rail (VDDA for a PMOS gate line, ground otherwise)."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.size < 2 * REFERENCE_SAMPLES:
-        raise ValueError(f"{name}: {samples.size} samples, at least {2 * REFERENCE_SAMPLES} are needed")
-    reference = float(np.median(samples[-REFERENCE_SAMPLES:]))
-    scale = abs(reference - rail)
+    The line counts as still moving when the mean of the later half of the samples differs
+    from that of the earlier half by more than the tolerance."""
+    reference = np.asarray(reference, dtype=float)
+    mean = float(np.mean(reference))
+    scale = abs(mean - rail)
     if scale == 0:
         raise ValueError(f"{name} ends on its rail, so it has no settled value")
-    tail = samples[-REFERENCE_SAMPLES:]
-    if np.any(np.abs(tail - reference) > tolerance * scale):
+    half = reference.size // 2
+    if abs(np.mean(reference[half:]) - np.mean(reference[:half])) > TOLERANCE * scale:
         raise ValueError(f"{name} is still moving at the end of the run")
-    index = settled_index(samples, reference, scale, tolerance)
-    return float(instants[index])
+    return mean, scale
 
 
-def wake_time(table, vdd, vddd, lines, pmos_lines=(), start="v(start)", run="v(xdut.run)", clock="v(clk)"):
-    """Return the time from START to the first cycle in which every line has settled.
-
-    Lines are sampled 10 ns before each CLK falling edge, the instant at which the top
-    plates and Chold leave Vcm. The first valid cycle is the later of the first
-    conversion cycle (RUN rising) and the first sample from which every line stays
-    settled."""
+def judge_wake(table, start_time, end_time, vdd, vddd, lines, pmos_lines, run, clock):
+    """Return the Wake that starts at start_time, judged up to end_time or until RUN falls."""
     time = table.time
-    start_time = first_rise(time, table.column(start), vddd / 2, start)
-    run_time = first_rise(time, table.column(run), vddd / 2, run)
-    if run_time <= start_time:
-        raise ValueError(f"{run} rises at {run_time * 1e6:.3f} us, before {start}")
+    run_values = checked(table.column(run), run)
+    run_rises = rising_edges(time, run_values, vddd)
+    run_rises = run_rises[(run_rises > start_time) & (run_rises < end_time)]
+    if run_rises.size == 0:
+        raise ValueError(f"{run} does not rise after START at {start_time * 1e6:.3f} us")
+    run_time = float(run_rises[0])
+    run_falls = falling_edges(time, run_values, vddd)
+    run_falls = run_falls[(run_falls > run_time) & (run_falls < end_time)]
+    if run_falls.size:
+        end_time = float(run_falls[0])
 
-    instants = falling_edges(time, table.column(clock), vddd) - SAMPLE_BEFORE_EDGE
-    instants = instants[instants > start_time]
-    settled = {}
+    clock_values = checked(table.column(clock), clock)
+    rises = rising_edges(time, clock_values, vddd) - SAMPLE_BEFORE_EDGE
+    falls = falling_edges(time, clock_values, vddd) - SAMPLE_BEFORE_EDGE
+    before_run = rises[(rises > start_time) & (rises < run_time)]
+    if before_run.size == 0:
+        raise ValueError(f"no CLK rising edge between START and {run}")
+    at_run_instant = before_run[-1]
+
+    # ends of phase 2 (before CLK rises) and of phase 1 (before CLK falls) while converting
+    phase_ends = []
+    for instants in (rises, falls):
+        converting = instants[(instants > run_time) & (instants < end_time)]
+        if converting.size < MINIMUM_CYCLES:
+            raise ValueError(f"{converting.size} conversion cycles after {run} rises, "
+                             f"at least {MINIMUM_CYCLES} are needed")
+        phase_ends.append(converting)
+
+    wake = Wake(start=start_time, run=run_time)
     for name in lines:
         rail = vdd if name in pmos_lines else 0.0
-        samples = np.interp(instants, time, table.column(name))
-        settled[name] = line_settling(instants, samples, rail, name)
-    latest = max(settled.values())
-    return max(run_time, latest) - start_time, settled
+        values = checked(table.column(name), name)
+        worst_ripple = 0.0
+        for index, instants in enumerate(phase_ends):
+            samples = np.interp(instants, time, values)
+            mean, scale = settled_value(samples[-REFERENCE_CYCLES:], rail, name)
+            worst_ripple = max(worst_ripple, float(np.max(np.abs(samples - mean))) / scale)
+            if index == 0:
+                at_run = float(np.interp(at_run_instant, time, values))
+                wake.at_run[name] = abs(at_run - mean) / scale
+        wake.ripple[name] = worst_ripple
+    return wake
+
+
+def wakes(table, vdd, vddd, lines, pmos_lines=(), start="v(start)", run="v(xdut.run)", clock="v(clk)"):
+    """Return one Wake for every rise of START, each judged up to the next one."""
+    starts = rising_edges(table.time, checked(table.column(start), start), vddd)
+    if starts.size == 0:
+        raise ValueError(f"{start} never rises through {vddd / 2:.3f} V")
+    ends = list(starts[1:]) + [float(table.time[-1])]
+    return [judge_wake(table, float(begin), float(end), vdd, vddd, lines, pmos_lines, run, clock)
+            for begin, end in zip(starts, ends)]

@@ -10,103 +10,165 @@ VDD = 1.2
 VDDD = 1.2
 PERIOD = 2e-6
 STEP = 5e-9
-START_TIME = 3.001e-6
-RUN_TIME = 11.0e-6
-TAU = 2e-6
+LENGTH = 91e-6
+START_TIMES = (2.99e-6, 51.001e-6)
+RUN_TIMES = (9.0015e-6, 59.0015e-6)
+RUN_ENDS = (41.5e-6, LENGTH)
+VCM = 0.46
 
 
-def table(lines, length=40e-6):
-    """CLK rising at 1 us and every 2 us, START and RUN as steps, and the given lines."""
+def window(time, begin, end):
+    return (time >= begin) & (time < end)
+
+
+def table(lines, starts=START_TIMES, runs=RUN_TIMES, length=LENGTH):
+    """CLK rising at 1 us and every 2 us, two wakes, and the given lines."""
     time = np.arange(0, length, STEP)
     phase = np.mod(time - 1e-6, PERIOD)
     clock = np.where((time >= 1e-6) & (phase < PERIOD / 2), VDDD, 0.0)
-    start = np.where(time >= START_TIME, VDDD, 0.0)
-    run = np.where(time >= RUN_TIME, VDDD, 0.0)
+    start = np.zeros_like(time)
+    run = np.zeros_like(time)
+    for begin in starts:
+        start[window(time, begin, begin + 2e-6)] = VDDD
+    for begin, end in zip(runs, RUN_ENDS):
+        run[window(time, begin, end)] = VDDD
     names = ["time", "v(clk)", "v(start)", "v(xdut.run)"] + list(lines)
     columns = [time, clock, start, run] + [function(time) for function in lines.values()]
     return Table("synthetic", names, np.column_stack(columns))
 
 
-def exponential(final, begin, tau=TAU, rail=0.0):
-    return lambda time: np.where(time < begin, rail, final + (rail - final) * np.exp(-(time - begin) / tau))
+def settling(final, tau, rail=0.0):
+    """A line that starts from its rail at each START and settles exponentially."""
+    def function(time):
+        values = np.full_like(time, rail)
+        for begin, end in zip(START_TIMES, (41.5e-6, LENGTH)):
+            inside = window(time, begin, end)
+            values[inside] = final + (rail - final) * np.exp(-(time[inside] - begin) / tau)
+        return values
+    return function
 
 
-def sampled_after(instant):
-    """The first sampling instant (10 ns before a CLK falling edge) at or after a time."""
-    falls = 2e-6 + np.arange(40) * PERIOD - settle.SAMPLE_BEFORE_EDGE
-    return falls[falls >= instant][0]
+def steady(value):
+    return settling(value, 0.1e-6)
 
 
-class KnownSettling(unittest.TestCase):
+def with_ripple(value, fraction):
+    """Settled, then stepping by +-fraction of value with every cycle while converting."""
+    base = steady(value)
 
-    def test_fast_line_gives_first_conversion_cycle(self):
-        lines = {"v(xdut.vcm)": exponential(0.46, START_TIME, tau=0.2e-6)}
-        wake, _ = settle.wake_time(table(lines), VDD, VDDD, list(lines))
-        self.assertAlmostEqual(wake, RUN_TIME - START_TIME, delta=5e-9)
+    def function(time):
+        values = base(time)
+        cycle = np.floor((time - 1e-6) / PERIOD)
+        sign = np.where(np.mod(cycle, 2) == 0, 1.0, -1.0)
+        converting = window(time, RUN_TIMES[0], RUN_ENDS[0]) | window(time, RUN_TIMES[1], RUN_ENDS[1])
+        values[converting] += sign[converting] * fraction * value
+        return values
+    return function
 
-    def test_slow_line_sets_the_time(self):
-        # 1% of an exponential is reached after tau ln(100), 9.21 us here.
-        lines = {"v(xdut.vcm)": exponential(0.46, START_TIME)}
-        wake, settled = settle.wake_time(table(lines), VDD, VDDD, list(lines))
-        expected = sampled_after(START_TIME + TAU * math.log(100))
-        self.assertAlmostEqual(settled["v(xdut.vcm)"], expected, delta=STEP)
-        self.assertAlmostEqual(wake, expected - START_TIME, delta=STEP)
+
+def judged(lines, pmos_lines=(), **kwargs):
+    return settle.wakes(table(lines, **kwargs), VDD, VDDD, list(lines), pmos_lines)
+
+
+class KnownWakes(unittest.TestCase):
+
+    def test_times_from_start_to_run(self):
+        wakes = judged({"v(xdut.vcm)": steady(VCM)})
+        self.assertEqual(len(wakes), 2)
+        self.assertAlmostEqual(wakes[0].time, RUN_TIMES[0] - START_TIMES[0], delta=STEP)
+        self.assertAlmostEqual(wakes[1].time, RUN_TIMES[1] - START_TIMES[1], delta=STEP)
+        self.assertEqual(wakes[0].failures(), [])
+        self.assertEqual(wakes[1].failures(), [])
+
+    def test_stationary_ripple_is_not_motion(self):
+        wakes = judged({"v(xdut.vcm)": with_ripple(VCM, 0.006)})
+        for wake in wakes:
+            self.assertAlmostEqual(wake.ripple["v(xdut.vcm)"], 0.006, delta=1e-4)
+            self.assertEqual(wake.failures(), [])
+
+    def test_ripple_over_one_percent_fails(self):
+        wakes = judged({"v(xdut.vcm)": with_ripple(VCM, 0.012)})
+        self.assertAlmostEqual(wakes[0].ripple["v(xdut.vcm)"], 0.012, delta=1e-4)
+        self.assertTrue(any("while converting" in failure for failure in wakes[0].failures()))
+
+    def test_unsettled_at_run(self):
+        # 2% left when RUN rises: the sample 10 ns before that CLK edge is 6 us after START.
+        tau = 6e-6 / math.log(50)
+        wakes = judged({"v(xdut.vcm)": settling(VCM, tau)})
+        self.assertAlmostEqual(wakes[0].at_run["v(xdut.vcm)"], 0.02, delta=5e-4)
+        self.assertTrue(any("when RUN rises" in failure for failure in wakes[0].failures()))
+        self.assertEqual(wakes[1].failures(), [])
 
     def test_worst_line_in_either_order(self):
-        fast = exponential(0.46, START_TIME, tau=0.2e-6)
-        slow = exponential(0.30, START_TIME)
-        expected = sampled_after(START_TIME + TAU * math.log(100)) - START_TIME
-        for lines in ({"v(a)": fast, "v(b)": slow}, {"v(a)": slow, "v(b)": fast}):
-            wake, _ = settle.wake_time(table(lines), VDD, VDDD, list(lines))
-            self.assertAlmostEqual(wake, expected, delta=STEP)
+        good = steady(VCM)
+        late = settling(0.30, 6e-6 / math.log(50))
+        for lines in ({"v(a)": good, "v(b)": late}, {"v(a)": late, "v(b)": good}):
+            wakes = judged(lines)
+            slow_name = "v(b)" if lines["v(b)"] is late else "v(a)"
+            fast_name = "v(a)" if slow_name == "v(b)" else "v(b)"
+            self.assertAlmostEqual(wakes[0].at_run[slow_name], 0.02, delta=5e-4)
+            self.assertLess(wakes[0].at_run[fast_name], 1e-6)
+            self.assertTrue(wakes[0].failures())
+            for failure in wakes[0].failures():
+                self.assertIn(slow_name, failure)
 
     def test_pmos_line_measured_from_vdda(self):
-        # A PMOS gate line falls from VDDA to 0.77 V: its 1% band is 4.3 mV, not 7.7 mV.
-        lines = {"v(xdut.vbp1)": exponential(0.77, START_TIME, rail=VDD)}
-        from_rail, _ = settle.wake_time(table(lines), VDD, VDDD, list(lines), pmos_lines=list(lines))
-        from_ground, _ = settle.wake_time(table(lines), VDD, VDDD, list(lines))
-        expected = sampled_after(START_TIME + TAU * math.log(100)) - START_TIME
-        self.assertAlmostEqual(from_rail, expected, delta=STEP)
-        self.assertLess(from_ground, from_rail)
+        # A PMOS line settling to 0.77 V: 5 mV is 1.2% of its 0.43 V from VDDA, 0.65% of 0.77 V.
+        def line(time):
+            values = steady(0.77)(time)
+            values[window(time, 8e-6, 9e-6)] += 0.005
+            return values
+        from_rail = judged({"v(xdut.vbp1)": line}, pmos_lines=["v(xdut.vbp1)"])
+        from_ground = judged({"v(xdut.vbp1)": line})
+        self.assertAlmostEqual(from_rail[0].at_run["v(xdut.vbp1)"], 0.005 / 0.43, delta=1e-4)
+        self.assertAlmostEqual(from_ground[0].at_run["v(xdut.vbp1)"], 0.005 / 0.77, delta=1e-4)
+        self.assertTrue(from_rail[0].failures())
+        self.assertEqual(from_ground[0].failures(), [])
 
-    def test_tolerance_is_one_percent_not_two(self):
-        samples = np.array([0.5, 0.491, 0.493, 0.496, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5])
-        self.assertEqual(settle.settled_index(samples, 0.5, 0.5), 3)
-        self.assertEqual(settle.settled_index(samples, 0.5, 0.5, tolerance=0.02), 0)
-
-    def test_kick_after_settling_counts(self):
-        samples = np.array([0.3, 0.5, 0.5, 0.48, 0.5, 0.5, 0.5, 0.5, 0.5, 0.5])
-        self.assertEqual(settle.settled_index(samples, 0.5, 0.5), 4)
+    def test_first_cycle_dip_counts(self):
+        def line(time):
+            values = steady(VCM)(time)
+            values[window(time, 9.5e-6, 10e-6)] -= 0.03 * VCM
+            return values
+        wakes = judged({"v(xdut.vcm)": line})
+        self.assertAlmostEqual(wakes[0].ripple["v(xdut.vcm)"], 0.03, delta=1e-4)
+        self.assertTrue(wakes[0].failures())
 
 
 class BadRuns(unittest.TestCase):
 
     def test_no_start(self):
-        lines = {"v(xdut.vcm)": exponential(0.46, START_TIME)}
-        data = table(lines)
-        data.values[:, 2] = 0
         with self.assertRaisesRegex(ValueError, "never rises"):
-            settle.wake_time(data, VDD, VDDD, list(lines))
+            judged({"v(xdut.vcm)": steady(VCM)}, starts=())
+
+    def test_run_never_rises(self):
+        with self.assertRaisesRegex(ValueError, "does not rise"):
+            judged({"v(xdut.vcm)": steady(VCM)}, runs=())
 
     def test_still_moving_at_the_end(self):
-        lines = {"v(xdut.vcm)": exponential(0.46, START_TIME, tau=30e-6)}
         with self.assertRaisesRegex(ValueError, "still moving"):
-            settle.wake_time(table(lines), VDD, VDDD, list(lines))
+            judged({"v(xdut.vcm)": settling(VCM, 30e-6)})
 
     def test_missing_line(self):
-        lines = {"v(xdut.vcm)": exponential(0.46, START_TIME)}
+        lines = {"v(xdut.vcm)": steady(VCM)}
         with self.assertRaisesRegex(ValueError, "no column"):
-            settle.wake_time(table(lines), VDD, VDDD, ["v(xdut.vbn1)"])
+            settle.wakes(table(lines), VDD, VDDD, ["v(xdut.vbn1)"])
 
-    def test_too_short(self):
-        lines = {"v(xdut.vcm)": exponential(0.46, START_TIME, tau=0.2e-6)}
-        with self.assertRaisesRegex(ValueError, "samples"):
-            settle.wake_time(table(lines, length=16e-6), VDD, VDDD, list(lines))
+    def test_garbled_line(self):
+        def line(time):
+            values = steady(VCM)(time)
+            values[1000] = np.nan
+            return values
+        with self.assertRaisesRegex(ValueError, "not numbers"):
+            judged({"v(xdut.vcm)": line})
+
+    def test_too_few_cycles(self):
+        with self.assertRaisesRegex(ValueError, "conversion cycles"):
+            judged({"v(xdut.vcm)": steady(VCM)}, length=70e-6)
 
     def test_line_on_its_rail(self):
-        lines = {"v(xdut.vbn1)": lambda time: np.zeros_like(time)}
         with self.assertRaisesRegex(ValueError, "rail"):
-            settle.wake_time(table(lines), VDD, VDDD, list(lines))
+            judged({"v(xdut.vbn1)": lambda time: np.zeros_like(time)})
 
 
 if __name__ == "__main__":

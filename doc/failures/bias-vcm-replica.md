@@ -14,3 +14,5 @@ tail node instead of a string hanging on Vcm. On the bias bench an 80 mV kick is
 Still open: the first conversion cycle pulls Vcm down by 0.10 to 0.13 V, which the replica
 recovers at its own 2 uA, so the whole-circuit wake-up is 11 us against 10 us. A pull-up that
 follows a static copy of Vcm recovered this on the bias bench and is the next step.
+
+The pull-up is now in place (see Vcm replica could sink but not source).

@@ -8,3 +8,5 @@ the gate reference coupled every kick back with a 0.8 us tail.
 Fix: the wake fingers have their own follower and reference, switches sit in the sources of the
 wake diodes, and the replica-side sources hang on their own diode (PREP) instead of the core's
 gate node. The steps are now under 1% at every corner.
+
+The wake fingers were removed later, once a follower pulled Vcm up (see Vcm replica could sink but not source).
