@@ -1,5 +1,6 @@
 * bias: constant-gm core, buffered starving-gate lines, cascode gate biases and the Vcm replica
 .subckt bias VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM
+* WAKE drives nothing since the wake fingers went; the port stays so that every instance keeps its pins.
 
 * enable
 XMENP ENB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
