@@ -14,12 +14,13 @@ XMSTBN STB CLK VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p p
 XMSTBP STB CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * delay chain, 20 ns a stage
-* Each stage is an RC ramp read by a small inverter and squared by a second one. The crowbar
-* current of the first inverter on the slow ramp is a few fC an edge, so it needs no long channel.
+* Each stage is an RC ramp read by a small inverter and squared by a second one. The receivers
+* stay short-channel: long-channel ones kept the delays symmetric over the corners, but a whole
+* conversion at typical then stopped with "timestep too small" at a CLK rise.
 XR20 CLK RAMP20 VSSA rppd w=0.5u l=700u  ; 364k, its own substrate capacitance is most of the timing C
 XC20 RAMP20 VSSA cap_cmim w=5.3u l=5.3u  ; 42 fF, rest of the timing C
 XMS20N SENSE20 RAMP20 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS20P SENSE20 RAMP20 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; threshold near VDDA/2
+XMS20P SENSE20 RAMP20 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; threshold near VDDA/2 at typical
 XMD20N DELAY20 SENSE20 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; drives the next resistor and two gates
 XMD20P DELAY20 SENSE20 VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
