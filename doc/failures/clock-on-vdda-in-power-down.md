@@ -9,7 +9,8 @@ comparator.
 The clock is now gated on VDDD by an sg13g2_or2_1 of CLK and RSTI, so the phase generator sees a
 clock held high (phase 1, as in wake) whenever the macro is not converting, and no gate on VDDA
 toggles in power-down. The phase generator lost its own clock gate and half of its devices with
-the same change. The powerdown bench now reads 47.6 nA at fast, 1.5 nA at typical and 0.26 nA at slow.
+the same change. The powerdown bench now reads 47.0 nA at fast, 1.5 nA at typical and 0.26 nA at slow. The split
+below comes from a copy of its deck with an ammeter in each block's supply, which reads 47.6 nA.
 
 | block (fast, power-down) | before | after |
 | --- | --- | --- |
