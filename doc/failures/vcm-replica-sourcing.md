@@ -12,7 +12,9 @@ of Vcm made by a diode at the replica input's current density on the same foot, 
 about 0.5 uA and sources tens of uA once Vcm dips. It also charges the reservoir at wake-up, so
 the replica and cascode wake fingers (28 devices with their logic) were removed. Over the conversion,
 first cycle included, Vcm now stays within 0.42% of its settled value at the ends of the phases
-at slow, 0.11% at typical and 0.09% at fast. The replica's own gm is 60 to 66 uS over the corners.
+at slow, 0.11% at typical and 0.09% at fast. During the return itself Vcm still leaves the
+1% band, by up to 105 mV at slow, 111 mV at typical and 189 mV at fast, and is back inside it
+0.72 to 0.78 us after the CLK edge, well before the top plates leave it. The replica's own gm is 60 to 66 uS over the corners.
 
 Putting the replica wake fingers back beside the follower made things worse: at fast Vcm was
 2.7% off its settled value when RUN rose, since the follower's idle current splits differently
