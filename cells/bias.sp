@@ -138,7 +138,7 @@ XCM4 VCM VSSA cap_cmim w=28.8u l=28.8u  ; same as XCM1
 * Vcm pull-up
 * The replica sources only its own 2 uA, while each phase-1 bottom-plate return can pull up to
 * 1.1 pC out of Vcm. XMVF follows a static copy of Vcm (VCMCOPY, a diode at the replica input's
-* density) one diode drop up, so it idles at 0.4 uA and sources tens of uA once Vcm dips.
+* density) one diode drop up, so it idles at about 0.5 uA and sources tens of uA once Vcm dips.
 * It also charges the reservoir at wake-up, so the replica needs no wake fingers.
 XMVB VCMTAP PREP VDDA VDDA sg13_lv_pmos w=1.2u l=1u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; one replica finger
 XMVC VCMCOPY VCMCOPY QSN VSSA sg13_lv_nmos w=1.5u l=2u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; replica input density
