@@ -1,6 +1,7 @@
 * flocdc: one conversion of the whole macro
 .include ../cells/flocdc.sp
 .param cx=1.3p
+.param dynpd=1
 
 .model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
 
@@ -15,7 +16,7 @@ VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
 RRST rsts rst_n 1k
 VSTART starts 0 pwl(0 0 2.3u 0 2.302u {vddd} 4.3u {vddd} 4.302u 0)
 RSTART starts start 1k
-VDYN dyns 0 {vddd}
+VDYN dyns 0 {dynpd*vddd}
 RDYN dyns dyn_pd 1k
 
 * sensor between the excitation and CX
@@ -47,11 +48,12 @@ CL0 code0 0 20f
 
 .option method=gear reltol=1e-4
 .control
-save v(clk) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
+set num_threads=1
+save v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
 tran 2n 272u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata conversion.txt v(clk) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11)
+wrdata conversion.txt v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
 rusage totcputime
 .endc
 .end

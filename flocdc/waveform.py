@@ -113,6 +113,25 @@ def falling_edges(time, clock, vddd):
     return np.array(edges)
 
 
+def rising_edges(time, clock, vddd):
+    """Return the times at which the clock rises through VDDD / 2, with the same hysteresis."""
+    return falling_edges(time, vddd - np.asarray(clock, dtype=float), vddd)
+
+
+def average(table, name, start, stop):
+    """Return the time average of one column from start to stop (trapezoidal)."""
+    time = table.time
+    if not stop > start:
+        raise ValueError(f"the window {start} to {stop} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{table.path} covers {time[0]} to {time[-1]} s, not the window {start} to {stop} s")
+    values = table.column(name)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    levels = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
 def logic_level(time, values, instant, vddd, name):
     """Return 0 or 1 for a logic net at one instant, or fail on a mid level."""
     volts = float(np.interp(instant, time, values))

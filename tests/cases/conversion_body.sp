@@ -1,10 +1,11 @@
 * conversion body for the convert3 tests, with the lines a hand run would add
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include ../cells/flocdc.sp
 .temp 27
 .param vdd=1.2 vddd=1.2
 .param vcm=0.45 vddd={vdd}
 .param cx=1.3p
+.param dynpd=1
 .model controller d_cosim simulation="$ROOT/build/rtl/flocdc_ctrl.vvp"
 
 vdda vdda 0 {vdd}
