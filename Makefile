@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all rtl convert3 unit test sim clean
+.PHONY: all rtl convert3 unit test sim crossings clean
 
 all: rtl
 
@@ -13,7 +13,7 @@ build/rtl/flocdc_ctrl.vvp: rtl/flocdc_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s flocdc_ctrl -o $@ $<
 
-# three-point conversion at one corner, with its codes
+# three-point conversion at one corner, its three conversions at once
 convert3: rtl
 	signoff sim signoff/flocdc.toml convert3 --corner $(CORNER)
 
@@ -27,6 +27,10 @@ test: rtl unit
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow
 sim: rtl
 	signoff sim signoff/flocdc.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+crossings: rtl
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build

@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+"""Run each block's shortest bench at the crossings and write doc/crossings.md."""
+
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "crossings/flocdc.toml"
+REPORT = ROOT / "doc" / "crossings.md"
+BUILD = ROOT / "build" / "signoff"
+
+CORNERS = [
+    ("slow", "ss, 1.08 V, -40 C, res and cap wcs"),
+    ("fast_low", "ff, 1.08 V, 85 C, res and cap bcs"),
+    ("ss_bcs", "ss, 1.08 V, -40 C, res and cap bcs"),
+    ("ff_wcs", "ff, 1.32 V, 85 C, res and cap wcs"),
+]
+BLOCKS = [
+    ("comparator", "comparator"),
+    ("phases", "phase generator"),
+    ("gain", "OTA1 and OTA2 in their integrators"),
+    ("startup", "bias start-up"),
+    ("powerdown", "whole macro in power-down"),
+]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+TIME_LIMIT_S = 3600
+WORKERS = 2
+
+
+def benches():
+    names = set()
+    for path in ("signoff/flocdc.toml", CONFIG):
+        names |= {bench["name"] for bench in tomllib.loads((ROOT / path).read_text()).get("bench", [])}
+    return names
+
+
+def rows(bench, corner):
+    """Signoff's own table of the run: every row it judged, with its status."""
+    table = BUILD / f"flocdc-crossings.sim.{bench}" / "spec" / "table.md"
+    if not table.is_file():
+        return []
+    found = []
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) >= 8 and cells[4] == corner:
+            found.append(f"{cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, {cells[7]}")
+    return found
+
+
+def run(bench, corner):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIME_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        return {"status": f"stopped after {TIME_LIMIT_S} s", "figures": [], "rows": []}
+    figures = [f"{match[1]} = {match[2]}" for match in map(FIGURE.match, done.stdout.splitlines()) if match]
+    if done.returncode == 0:
+        status = "ran"
+    else:
+        last = (done.stderr.strip() or done.stdout.strip()).splitlines()[-1:] or ["no message"]
+        status = f"failed (exit {done.returncode}): {last[0]}"
+    return {"status": status, "figures": figures, "rows": rows(bench, corner)}
+
+
+def run_bench(bench):
+    # One bench's corners one after another, since its run folder is shared between them.
+    results = {}
+    for corner, _ in CORNERS:
+        results[corner] = run(bench, corner)
+        print(f"crossings: {bench} at {corner}: {results[corner]['status']}", file=sys.stderr)
+    return results
+
+
+def report(results, missing):
+    lines = [
+        "# Crossings",
+        "",
+        "Each block's shortest bench is run once at the crossings of the specification's ranges, beside",
+        "the three corners that CI runs. The corners are named in `crossings/flocdc.toml`, and",
+        "`make crossings` runs them and writes this table. A status is signoff's own, for the rows that",
+        "apply at that corner; a bench with no row there shows its figures only.",
+        "",
+        "| corner | devices, supply, temperature, passives |",
+        "| --- | --- |",
+    ]
+    lines += [f"| {corner} | {words} |" for corner, words in CORNERS]
+    lines += ["", "| block | bench | corner | run | figures | rows |", "| --- | --- | --- | --- | --- | --- |"]
+    for bench, block in BLOCKS:
+        if bench in missing:
+            continue
+        for corner, _ in CORNERS:
+            result = results[bench][corner]
+            figures = "<br>".join(result["figures"]) or "none"
+            judged = "<br>".join(result["rows"]) or "no row at this corner"
+            lines.append(f"| {block} | {bench} | {corner} | {result['status']} | {figures} | {judged} |")
+    if missing:
+        lines += ["", "Not run, because the bench does not exist yet: "
+                  + ", ".join(f"{bench} ({block})" for bench, block in BLOCKS if bench in missing) + "."]
+    REPORT.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    present = benches()
+    missing = {bench for bench, _ in BLOCKS if bench not in present}
+    wanted = [bench for bench, _ in BLOCKS if bench not in missing]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        results = dict(zip(wanted, pool.map(run_bench, wanted)))
+    report(results, missing)
+    failed = [f"{bench} at {corner}" for bench in wanted for corner, _ in CORNERS
+              if results[bench][corner]["status"] != "ran"]
+    print(f"crossings: wrote {REPORT.relative_to(ROOT)}", file=sys.stderr)
+    if failed:
+        print("crossings: failed runs: " + ", ".join(failed), file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -101,14 +101,47 @@ stopped at 29 us: wake plus 10 conversion cycles) took 100 s of CPU; a whole con
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
 interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's sign-off
-tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
-everything that failed is on the list in `signoff/pending`.
+tool. The system Python refuses `pip install`, so NumPy comes from the distribution:
+
+    sudo apt-get install python3-numpy
+
+`.ci/run` does exactly that (it installs `make`, `git` and `python3-numpy` where they are
+missing), checks that the EDA tools and the kit are there, builds the controller from source
+and runs `make test`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off;
+SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
     make convert3    # three-point conversion at typical, prints the three codes
     make test        # Python tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what is missing, builds the controller from source and runs `make test`.
-`make sim BENCH=wakeup CORNER=slow` runs one bench at one corner while designing.
+`make unit` runs the Python tests alone, in a few seconds. `make sim BENCH=wakeup CORNER=slow`
+runs one bench at one corner while designing, and `make crossings` runs the short block benches
+at the crossings of the ranges (see below).
+
+### Whole-circuit conversions
+
+convert3 and current are command benches. Each writes one deck a conversion from
+`benches/conversion.sp` (Cx and DYN_PD set per run), runs them as separate ngspice processes at
+once, each in its own folder with one thread, and decodes every bitstream with `flocdc.decode`.
+A conversion fails the bench when the decoded code differs from the controller's CODE read while
+DONE is high, when ngspice reports an error, or when its table is missing or garbled.
+
+| bench | conversions | figures |
+| --- | --- | --- |
+| convert3 | 1.0, 1.3 and 1.6 pF, DYN_PD high | code_1p0, code_1p3, code_1p6, midpoint_error_lsb, span_error_pct, cpu_s_1p0, cpu_s_1p3, cpu_s_1p6 |
+| current | 1.3 pF with DYN_PD high and low | idd_ua, idd_off_ua, pd_ratio, code_on, code_off, dynpd_code_delta_lsb, cpu_s_on, cpu_s_off |
+
+The supply current is averaged from the CLK rising edge that samples START to the one that ends
+the DONE cycle, so it holds the three wake cycles, the 128 conversion cycles and DONE.
+
+### Crossings
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings of
+the specification's ranges: slow and cold (the slow corner), fast and hot at 1.08 V, and the
+passives against the transistors (ss devices with bcs resistors and capacitors, ff devices with
+wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
+outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
+startup and powerdown benches there (and gain once it exists) and writes `doc/crossings.md`,
+failures too.
 
 ## Layout of the repository
 
@@ -117,7 +150,8 @@ everything that failed is on the list in `signoff/pending`.
 | `cells/` | one SPICE subcircuit per block, sizes explained beside the devices |
 | `rtl/` | the controller |
 | `benches/` | ngspice decks and their post-processing |
-| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, settling time, ideal loop |
+| `crossings/` | the crossing corners and the script that runs them |
+| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met so far |
