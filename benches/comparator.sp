@@ -52,7 +52,8 @@ CBITG bit 0 2f
 .control
 set num_threads=1
 save v(vdda) v(stb) v(bit)
-tran 0.2n 14u 0 1n
+* A 1 ns step let the integration error decide the 1 mV cases, so the step stays at 0.2 ns.
+tran 0.05n 14u 0 0.2n
 
 * strobe edges and the decisions that follow them
 meas tran supply find v(vdda) at=0.5u
@@ -86,9 +87,9 @@ let decisions[3] = b4 - s4
 let decisions[4] = b5 - s5
 let decisions[5] = b6 - s6
 let decision_ns = vecmax(decisions) * 1e9
-let decision_u2_ns = max(decisions[0], decisions[1]) * 1e9
-let decision_u1_ns = max(decisions[2], decisions[3]) * 1e9
-let wrong_bits = (l1 < half) + (l2 > half) + (l3 < half) + (l4 > half) + (l5 < half) + (l6 > half)
+let decision_u2_ns = (b1 - s1 + b2 - s2 + abs(b1 - s1 - b2 + s2))/2 * 1e9
+let decision_u1_ns = (b3 - s3 + b4 - s4 + abs(b3 - s3 - b4 + s4))/2 * 1e9
+let wrong_bits = (l1 lt half) + (l2 gt half) + (l3 lt half) + (l4 gt half) + (l5 lt half) + (l6 gt half)
 print decision_ns decision_u2_ns decision_u1_ns wrong_bits
 .endc
 .end

@@ -127,9 +127,9 @@ meas tran idle1 find v(ota1on) at=13.5u
 meas tran idle2 find v(ota2on) at=12.5u
 meas tran lowo1 min v(ota1on) from=19u to=24.9u
 meas tran lowo2 min v(ota2on) from=19u to=24.9u
-let enable_errors = (pdo1 > 0.2*supply) + (pdo2 > 0.2*supply) + (pdrst < 0.8*supply) + (wkrst < 0.8*supply)
-let enable_errors = enable_errors + (runrst > 0.2*supply) + (idle1 > 0.2*supply) + (idle2 > 0.2*supply)
-let enable_errors = enable_errors + (lowo1 < 0.8*supply) + (lowo2 < 0.8*supply) + (idleref > 0.2*supply)
+let enable_errors = (pdo1 gt (0.2*supply)) + (pdo2 gt (0.2*supply)) + (pdrst lt (0.8*supply)) + (wkrst lt (0.8*supply))
+let enable_errors = enable_errors + (runrst gt (0.2*supply)) + (idle1 gt (0.2*supply)) + (idle2 gt (0.2*supply))
+let enable_errors = enable_errors + (lowo1 lt (0.8*supply)) + (lowo2 lt (0.8*supply)) + (idleref gt (0.2*supply))
 
 print nonoverlap_ns stb_ns stb_to_trk_ns step_rise_ns step_fall_ns refdn_skew_ns
 print ota1_lead_ns ota1_hold_ns ota2_lead_ns ota2_hold_ns enable_errors
