@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "crossings/flocdc.toml"
 REPORT = ROOT / "doc" / "crossings.md"
-BUILD = ROOT / "build" / "signoff"
+BUILD = ROOT / "build" / "crossings"
 
 CORNERS = [
     ("slow", "ss, 1.08 V, -40 C, res and cap wcs"),
@@ -26,6 +26,13 @@ BLOCKS = [
     ("startup", "bias start-up"),
     ("powerdown", "whole macro in power-down"),
 ]
+SHOWN = {
+    "comparator": ["decision_ns", "decision_u2_ns", "decision_u1_ns", "wrong_bits"],
+    "phases": ["nonoverlap_ns", "stb_to_trk_ns", "step_rise_ns", "step_fall_ns", "refdn_skew_ns",
+               "ota1_hold_ns", "ota2_hold_ns", "enable_errors"],
+    "startup": ["ramp_ua", "release_ua", "ramp_ratio"],
+    "powerdown": ["idd_na"],
+}
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 TIME_LIMIT_S = 3600
 WORKERS = 2
@@ -40,39 +47,38 @@ def benches():
 
 def rows(bench, corner):
     """Signoff's own table of the run: every row it judged, with its status."""
-    table = BUILD / f"flocdc-crossings.sim.{bench}" / "spec" / "table.md"
+    table = BUILD / f"{bench}-{corner}" / "spec" / "table.md"
     if not table.is_file():
         return []
     found = []
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) >= 8 and cells[4] == corner:
-            found.append(f"{cells[0]}: {cells[2]} {cells[3]} against {cells[1]}, {cells[7]}")
+            unit = f" {cells[3]}" if cells[3] else ""
+            found.append(f"{cells[0]}: {cells[2]}{unit} against {cells[1]}, {cells[7]}")
     return found
 
 
 def run(bench, corner):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(BUILD / f"{bench}-{corner}")]
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIME_LIMIT_S)
     except subprocess.TimeoutExpired:
         return {"status": f"stopped after {TIME_LIMIT_S} s", "figures": [], "rows": []}
-    figures = [f"{match[1]} = {match[2]}" for match in map(FIGURE.match, done.stdout.splitlines()) if match]
+    printed = {}
+    for log in sorted((BUILD / f"{bench}-{corner}" / "spec" / bench / corner).glob("*.log")):
+        for match in map(FIGURE.match, log.read_text(errors="replace").splitlines()):
+            if match:
+                printed[match[1]] = match[2]
+    wanted = SHOWN.get(bench, list(printed))
+    figures = [f"{name} = {float(printed[name]):.4g}" if name in printed else f"{name} missing" for name in wanted]
     if done.returncode == 0:
         status = "ran"
     else:
         last = (done.stderr.strip() or done.stdout.strip()).splitlines()[-1:] or ["no message"]
         status = f"failed (exit {done.returncode}): {last[0]}"
+    print(f"crossings: {bench} at {corner}: {status}", file=sys.stderr)
     return {"status": status, "figures": figures, "rows": rows(bench, corner)}
-
-
-def run_bench(bench):
-    # One bench's corners one after another, since its run folder is shared between them.
-    results = {}
-    for corner, _ in CORNERS:
-        results[corner] = run(bench, corner)
-        print(f"crossings: {bench} at {corner}: {results[corner]['status']}", file=sys.stderr)
-    return results
 
 
 def report(results, missing):
@@ -107,8 +113,10 @@ def main():
     present = benches()
     missing = {bench for bench, _ in BLOCKS if bench not in present}
     wanted = [bench for bench, _ in BLOCKS if bench not in missing]
+    pairs = [(bench, corner) for bench in wanted for corner, _ in CORNERS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(wanted, pool.map(run_bench, wanted)))
+        done = dict(zip(pairs, pool.map(lambda pair: run(*pair), pairs)))
+    results = {bench: {corner: done[bench, corner] for corner, _ in CORNERS} for bench in wanted}
     report(results, missing)
     failed = [f"{bench} at {corner}" for bench in wanted for corner, _ in CORNERS
               if results[bench][corner]["status"] != "ran"]
