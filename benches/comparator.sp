@@ -52,8 +52,8 @@ CBITG bit 0 2f
 .control
 set num_threads=1
 save v(vdda) v(stb) v(bit)
-* A 1 ns step let the integration error decide the 1 mV cases, so the step stays at 0.2 ns.
-tran 0.05n 14u 0 0.2n
+* Coarser steps let the integration error decide the 1 mV cases (1 ns at typ, 0.2 ns at ff and 1.08 V).
+tran 0.02n 14u 0 0.05n
 
 * strobe edges and the decisions that follow them
 meas tran supply find v(vdda) at=0.5u

@@ -53,7 +53,7 @@ def rows(bench, corner):
     found = []
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) >= 8 and cells[4] == corner:
+        if len(cells) >= 8:
             unit = f" {cells[3]}" if cells[3] else ""
             found.append(f"{cells[0]}: {cells[2]}{unit} against {cells[1]}, {cells[7]}")
     return found
@@ -72,8 +72,11 @@ def run(bench, corner):
                 printed[match[1]] = match[2]
     wanted = SHOWN.get(bench, list(printed))
     figures = [f"{name} = {float(printed[name]):.4g}" if name in printed else f"{name} missing" for name in wanted]
+    # signoff sim exits 1 when a row is missed or not measured; its table says which.
     if done.returncode == 0:
-        status = "ran"
+        status = "ran, rows met"
+    elif done.returncode == 1 and (BUILD / f"{bench}-{corner}" / "spec" / "table.md").is_file():
+        status = "ran, a row missed or not measured"
     else:
         last = (done.stderr.strip() or done.stdout.strip()).splitlines()[-1:] or ["no message"]
         status = f"failed (exit {done.returncode}): {last[0]}"
@@ -119,10 +122,10 @@ def main():
     results = {bench: {corner: done[bench, corner] for corner, _ in CORNERS} for bench in wanted}
     report(results, missing)
     failed = [f"{bench} at {corner}" for bench in wanted for corner, _ in CORNERS
-              if results[bench][corner]["status"] != "ran"]
+              if results[bench][corner]["status"] != "ran, rows met"]
     print(f"crossings: wrote {REPORT.relative_to(ROOT)}", file=sys.stderr)
     if failed:
-        print("crossings: failed runs: " + ", ".join(failed), file=sys.stderr)
+        print("crossings: runs with a miss or a failure: " + ", ".join(failed), file=sys.stderr)
         sys.exit(1)
 
 
