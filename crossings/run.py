@@ -45,17 +45,26 @@ def benches():
     return names
 
 
+def row_names():
+    names = {}
+    for path in ("signoff/flocdc.limits.toml", "signoff/flocdc.toml"):
+        for row in tomllib.loads((ROOT / path).read_text()).get("spec", []):
+            names[row.get("about", row["name"])] = row["name"]
+    return names
+
+
 def rows(bench, corner):
     """Signoff's own table of the run: every row it judged, with its status."""
     table = BUILD / f"{bench}-{corner}" / "spec" / "table.md"
     if not table.is_file():
         return []
+    names = row_names()
     found = []
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) >= 8:
             unit = f" {cells[3]}" if cells[3] else ""
-            found.append(f"{cells[0]}: {cells[2]}{unit} against {cells[1]}, {cells[7]}")
+            found.append(f"{names.get(cells[0], cells[0])}: {cells[2]}{unit} against {cells[1]}, {cells[7]}")
     return found
 
 
@@ -85,13 +94,19 @@ def run(bench, corner):
 
 
 def report(results, missing):
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    made = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True)
     lines = [
         "# Crossings",
         "",
         "Each block's shortest bench is run once at the crossings of the specification's ranges, beside",
         "the three corners that CI runs. The corners are named in `crossings/flocdc.toml`, and",
-        "`make crossings` runs them and writes this table. A status is signoff's own, for the rows that",
-        "apply at that corner; a bench with no row there shows its figures only.",
+        "`make crossings` runs them and writes this table. `signoff sim` judges every row of a bench at",
+        "the corner it is given, so a row that CI holds at one corner (power-down current at fast) is",
+        "judged at each crossing too. The statuses are signoff's own.",
+        "",
+        f"This table was made on {made.stdout.strip()} from commit {commit.stdout.strip() or 'unknown'}"
+        " (with the files changed since, if any).",
         "",
         "| corner | devices, supply, temperature, passives |",
         "| --- | --- |",

@@ -67,8 +67,9 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 with the
-kit's models through `signoff sim signoff/flocdc.toml BENCH --corner CORNER` on 2026-12-22, with
-the cells of this commit. The model rows have no figures yet.
+kit's models through `signoff sim signoff/flocdc.toml BENCH --corner CORNER`. The typical
+convert3 and current figures and every comparator and phases figure were taken on 2026-12-23,
+the rest on 2026-12-22, all with the same cells. The model rows have no figures yet.
 
 | row (limit) | typ | slow | fast | run |
 | --- | --- | --- | --- | --- |
@@ -85,15 +86,24 @@ the cells of this commit. The model rows have no figures yet.
 | power-down current (at most 100 nA, fast) | | | 104.8 nA | powerdown |
 | OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 2.3 mV | | | mismatch |
 | OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.4 mV | | | mismatch |
-| supply current over a whole conversion (at most 16 uA) | 12.41 uA | | | current |
-| current with in-cycle power-down over without (at most 0.88) | 0.714 (12.41 / 17.37 uA) | | | current |
+| supply current over a whole conversion (at most 16 uA) | 12.39 uA | | | current |
+| current with in-cycle power-down over without (at most 0.88) | 0.713 (12.39 / 17.37 uA) | | | current |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 1808 / 1878, 70 LSB | | | current |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.62 ns | 1.14 ns | comparator |
+| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 18.66 ns | 22.20 ns | 15.40 ns | phases |
+| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
 
 The decoder's code equals the controller's CODE in every conversion above. Every row that is
 missed or not measured stands in `signoff/pending` with its reason, together with the parts not
 built yet (the model, the controller's bench and flow, the drawn core and the planted faults).
 
-A 10-cycle whole-circuit transient (a hand run of `benches/conversion.sp` with the typical header,
-stopped at 29 us: wake plus 10 conversion cycles) took 100 s of CPU; a whole conversion takes 19 to 20 CPU-minutes, so convert3 takes about an hour a corner.
+convert3 now runs its three conversions at once. At typical on 2026-12-23 they took 1837, 1900
+and 1918 s of CPU (31 to 32 CPU-minutes a conversion) and 33 minutes of wall time, while 3 to 4
+other ngspice runs shared the 8 cores. The two conversions of current took 1361 s (DYN_PD high)
+and 1195 s (DYN_PD low). Earlier runs on a quieter machine took 17 to 21 CPU-minutes a
+conversion. Whether the difference is the load alone was not checked, and no solver option was
+changed.
 `.ci/run` on a clean clone of the commit that added these benches took 62 minutes of wall time
 (219 CPU-minutes on 8 cores) and ended SIGNOFF OPEN, with every open item on the pending list.
 

@@ -11,5 +11,6 @@ step leaves an integration error there that is larger than the input.
 
 Fix: the bench steps at 0.05 ns at most. At typical, 0.2, 0.1 and 0.05 ns gave the same six
 signs and decision times within 0.2 ns (1.8 to 1.95 ns); at ff, 1.08 V and 85 C, 0.05 ns gave
-the right six signs and 1.6 ns. Note that the whole-circuit decks step at up to 20 ns, so a
+the right six signs and 1.6 ns, and 0.025 ns matched its first three signs before stopping
+with 'timestep too small' at 10.5 us. Note that the whole-circuit decks step at up to 20 ns, so a
 decision on a residue of about a millivolt there can also be set by the solver.
