@@ -151,7 +151,10 @@ passives against the transistors (ss devices with bcs resistors and capacitors, 
 wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
 outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
 startup and powerdown benches there (and gain once it exists) and writes `doc/crossings.md`,
-failures too.
+failures too. In its run of 2026-12-23 on the cells of this commit the comparator and the bias
+start-up met their rows at every crossing. The non-overlap of the phases missed 20 ns at three
+crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down current was
+104.3 nA with ff devices, 1.32 V, 85 C and wcs passives. Both are on the pending list.
 
 ## Layout of the repository
 
