@@ -99,7 +99,7 @@ missed or not measured stands in `signoff/pending` with its reason, together wit
 built yet (the model, the controller's bench and flow, the drawn core and the planted faults).
 
 convert3 now runs its three conversions at once. At typical on 2026-12-23 they took 1837, 1900
-and 1918 s of CPU (31 to 32 CPU-minutes a conversion) and 33 minutes of wall time, while 3 to 4
+and 1918 s of CPU (31 to 32 CPU-minutes a conversion) and 33 minutes of wall time, while 2 to 3
 other ngspice runs shared the 8 cores. The two conversions of current took 1361 s (DYN_PD high)
 and 1195 s (DYN_PD low). Earlier runs on a quieter machine took 17 to 21 CPU-minutes a
 conversion. Whether the difference is the load alone was not checked, and no solver option was
