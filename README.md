@@ -67,8 +67,9 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 with the
-kit's models through `signoff sim signoff/flocdc.toml BENCH --corner CORNER` on 2026-12-22, with
-the cells of this commit. The model rows have no figures yet.
+kit's models through `signoff sim signoff/flocdc.toml BENCH --corner CORNER`. The typical
+convert3 and current figures and every comparator and phases figure were taken on 2026-12-23,
+the rest on 2026-12-22, all with the same cells. The model rows have no figures yet.
 
 | row (limit) | typ | slow | fast | run |
 | --- | --- | --- | --- | --- |
@@ -85,15 +86,24 @@ the cells of this commit. The model rows have no figures yet.
 | power-down current (at most 100 nA, fast) | | | 104.8 nA | powerdown |
 | OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 2.3 mV | | | mismatch |
 | OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.4 mV | | | mismatch |
-| supply current over a whole conversion (at most 16 uA) | 12.41 uA | | | current |
-| current with in-cycle power-down over without (at most 0.88) | 0.714 (12.41 / 17.37 uA) | | | current |
+| supply current over a whole conversion (at most 16 uA) | 12.39 uA | | | current |
+| current with in-cycle power-down over without (at most 0.88) | 0.713 (12.39 / 17.37 uA) | | | current |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 1808 / 1878, 70 LSB | | | current |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.62 ns | 1.14 ns | comparator |
+| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 18.66 ns | 22.20 ns | 15.40 ns | phases |
+| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
 
 The decoder's code equals the controller's CODE in every conversion above. Every row that is
 missed or not measured stands in `signoff/pending` with its reason, together with the parts not
 built yet (the model, the controller's bench and flow, the drawn core and the planted faults).
 
-A 10-cycle whole-circuit transient (a hand run of `benches/conversion.sp` with the typical header,
-stopped at 29 us: wake plus 10 conversion cycles) took 100 s of CPU; a whole conversion takes 19 to 20 CPU-minutes, so convert3 takes about an hour a corner.
+convert3 now runs its three conversions at once. At typical on 2026-12-23 they took 1837, 1900
+and 1918 s of CPU (31 to 32 CPU-minutes a conversion) and 33 minutes of wall time, while 2 to 3
+other ngspice runs shared the 8 cores. The two conversions of current took 1361 s (DYN_PD high)
+and 1195 s (DYN_PD low). Earlier runs on a quieter machine took 17 to 21 CPU-minutes a
+conversion. Whether the difference is the load alone was not checked, and no solver option was
+changed.
 `.ci/run` on a clean clone of the commit that added these benches took 62 minutes of wall time
 (219 CPU-minutes on 8 cores) and ended SIGNOFF OPEN, with every open item on the pending list.
 
@@ -101,14 +111,50 @@ stopped at 29 us: wake plus 10 conversion cycles) took 100 s of CPU; a whole con
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
 interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's sign-off
-tool. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that
-everything that failed is on the list in `signoff/pending`.
+tool. The system Python refuses `pip install`, so NumPy comes from the distribution:
+
+    sudo apt-get install python3-numpy
+
+`.ci/run` does exactly that (it installs `make`, `git` and `python3-numpy` where they are
+missing), checks that the EDA tools and the kit are there, builds the controller from source
+and runs `make test`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off;
+SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
     make convert3    # three-point conversion at typical, prints the three codes
     make test        # Python tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs what is missing, builds the controller from source and runs `make test`.
-`make sim BENCH=wakeup CORNER=slow` runs one bench at one corner while designing.
+`make unit` runs the Python tests alone, in a few seconds. `make sim BENCH=wakeup CORNER=slow`
+runs one bench at one corner while designing, and `make crossings` runs the short block benches
+at the crossings of the ranges (see below).
+
+### Whole-circuit conversions
+
+convert3 and current are command benches. Each writes one deck a conversion from
+`benches/conversion.sp` (Cx and DYN_PD set per run), runs them as separate ngspice processes at
+once, each in its own folder with one thread, and decodes every bitstream with `flocdc.decode`.
+A conversion fails the bench when the decoded code differs from the controller's CODE read while
+DONE is high, when ngspice reports an error, or when its table is missing or garbled.
+
+| bench | conversions | figures |
+| --- | --- | --- |
+| convert3 | 1.0, 1.3 and 1.6 pF, DYN_PD high | code_1p0, code_1p3, code_1p6, midpoint_error_lsb, span_error_pct, cpu_s_1p0, cpu_s_1p3, cpu_s_1p6 |
+| current | 1.3 pF with DYN_PD high and low | idd_ua, idd_off_ua, pd_ratio, code_on, code_off, dynpd_code_delta_lsb, cpu_s_on, cpu_s_off |
+
+The supply current is averaged from the CLK rising edge that samples START to the one that ends
+the DONE cycle, so it holds the three wake cycles, the 128 conversion cycles and DONE.
+
+### Crossings
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings of
+the specification's ranges: slow and cold (the slow corner), fast and hot at 1.08 V, and the
+passives against the transistors (ss devices with bcs resistors and capacitors, ff devices with
+wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
+outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
+startup and powerdown benches there (and gain once it exists) and writes `doc/crossings.md`,
+failures too. In its run of 2026-12-23 on the cells of this commit the comparator and the bias
+start-up met their rows at every crossing. The non-overlap of the phases missed 20 ns at three
+crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down current was
+104.3 nA with ff devices, 1.32 V, 85 C and wcs passives. Both are on the pending list.
 
 ## Layout of the repository
 
@@ -117,7 +163,8 @@ everything that failed is on the list in `signoff/pending`.
 | `cells/` | one SPICE subcircuit per block, sizes explained beside the devices |
 | `rtl/` | the controller |
 | `benches/` | ngspice decks and their post-processing |
-| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, settling time, ideal loop |
+| `crossings/` | the crossing corners and the script that runs them |
+| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met so far |
