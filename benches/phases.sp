@@ -1,6 +1,6 @@
 * flocdc phase generator: non-overlap, STEP and REFDN timing, strobe and enables
-* CLK rises at 1 us and every 2 us after. Power-down until 3 us, wake with RSTI until 9 us,
-* then running with DYN_PD high until 17 us and low after it.
+* CLK rises at 1 us and every 2 us after. Power-down until 3 us and wake until 9 us, both with
+* RSTI high as the controller holds it, then running with DYN_PD high until 17 us and low after it.
 
 .param vcmi={0.37*vdd}
 
@@ -11,7 +11,7 @@ VCLK clks 0 pulse(0 {vdd} 1u 2n 2n 998n 2u)
 RCLK clks clk 500
 VEN ens 0 pwl(0 0 3.005u 0 3.006u {vdd})
 REN ens en 1k
-VRSTI rstis 0 pwl(0 0 3.005u 0 3.006u {vdd} 9.005u {vdd} 9.006u 0)
+VRSTI rstis 0 pwl(0 {vdd} 9.005u {vdd} 9.006u 0)
 RRSTI rstis rsti 1k
 VRUN runs 0 pwl(0 0 9.005u 0 9.006u {vdd})
 RRUN runs run 1k
