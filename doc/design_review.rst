@@ -103,3 +103,130 @@ that covers it. "Exists" tells whether that bench or run is in the project today
 
 Not shown by the review: any fault in the 100 nA power-down leakage, which needs a
 simulation, and any fault in the controller's sequence beyond items 2 and 7.
+
+Review of the first landing
+---------------------------
+
+The landed whole circuit was then reviewed again: the netlists were read, block decks were run at
+each corner, and the project was tried from a fresh clone. A second reading of the plan added the
+cases A1 to A4. The table keeps the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 24 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - 11
+     - OTA1 with tied gates, INN at Vcm: dOUTN/dINP is 45.7 dB at typical, 50.5 at slow and
+       25.9 at fast (19 to 21 dB at +-60 mV), and at fast the output common mode sits at
+       0.656 V with the PMOS stack in triode.
+     - serious
+     - Split PMOS gates on coupling capacitors, refreshed in reset, with each OTA making its own
+       PMOS gate and cascode levels. A first cut of this raised the gain to 53 / 56 / 46 dB but
+       did not land (see the failure note on the split-gate cut).
+     - A gain bench over +-80 mV per output at every corner, with rows at 70 dB
+     - not yet
+   * - 12
+     - Only OUTN is fed back, so OUTP follows the common-mode loop (0.39 to 0.84 V in the whole
+       circuit) and common-mode kicks reach U1 = OUTP - OUTN.
+     - serious
+     - Feedback on both outputs, or U1 read single-ended against a held reference. The split-gate
+       cut kept the asymmetric integrator and missed a 2 mV budget by 23 mV at typical.
+     - A bench that compares the sampled U1 with the charge over Cint1 at fast
+     - not yet
+   * - 13
+     - The CMFB foot (gate on the starving line) carries about 90% of the NMOS current at 7 to
+       11 mV, a switch in series with the OTA's current path.
+     - serious
+     - A triode pair in series under the starving NMOS, cut off with it. Tried in the split-gate
+       cut, where it spreads the output common mode by 49 mV sigma.
+     - ``mismatch`` (row ota1_output_cm); ``stability``
+     - not yet
+   * - 14
+     - OTA2's common-mode loop gain is 0.13 dB in its integrating network, and its margin row
+       passed only because cases without a 0 dB crossing were dropped.
+     - serious
+     - A real common-mode loop, and a stability bench in which a case without a crossing or
+       under 30 dB of loop gain fails its group.
+     - ``stability``
+     - not yet
+   * - 15
+     - The stability bench re-types integrator 1 with a 3.5 pF dummy (the cell has 0.5 pF), so
+       its margins are not the design's and the extracted core cannot reach it.
+     - serious
+     - The bench instantiates int1 and int2 and breaks the loops at their ports.
+     - ``stability`` with cell int1 (configuration int1)
+     - not yet
+   * - 16
+     - Wake-up with START 10 ns before the sampling edge at slow read 9.0 us with Vcm 5.3% off
+       when RUN rose, and at fast Vcm stepped 4.5 mV with each bit against a 4.1 mV band.
+     - serious
+     - Two wakes, START 10 ns before and 1 ns after the edge. Every bias line and Vcm must be
+       within 1% of the mean over the bit ripple when RUN rises and at every phase end. A Vcm
+       follower sources the bottom-plate return. The 6 us wake still misses (integrator outputs
+       rising through the wake pull Vcm up by 1.3 to 1.8%).
+     - ``wakeup`` (row wake_up)
+     - yes
+   * - 17
+     - Power-down at fast read 104.8 nA, 40.5 nA of it a buffer on VDDA that the running clock
+       kept toggling.
+     - serious
+     - The clock is gated on VDDD (CLK or RSTI), so no edge reaches a VDDA gate in power-down.
+     - ``powerdown`` (row power_down_current)
+     - yes
+   * - 18
+     - CI took 62 minutes, because convert3 ran its three 20-minute conversions one after
+       another, and a looser charge tolerance moved one code by 66 LSB.
+     - serious
+     - Independent conversions run as separate processes, the phase generator and bias have
+       fewer devices, and no solver option changes without a whole-conversion comparison.
+     - CI wall time in the README
+     - yes
+   * - 19
+     - The code of the DYN_PD-low conversion was never read.
+     - minor
+     - The current bench decodes both conversions and holds them within 3 LSB of each other.
+     - ``current`` (row dynpd_code_delta)
+     - yes
+   * - 20
+     - The fast 1.3 pF conversion stopped with "timestep too small" at 243 us, with Vcm at
+       0.414 V and a replica that could source only its own 2 uA.
+     - serious
+     - The Vcm follower sources the bottom-plate return; the conversion runs to the end.
+     - ``convert3`` at fast
+     - yes
+   * - A1
+     - Split gates refreshed while OTA1's input floats take up its offset every cycle (1.5 mV a
+       cycle for 3 mV of offset) until the loop overloads.
+     - serious
+     - The gate levels are refreshed only in reset, where both inputs are tied to Vcm, and held
+       through the conversion. A bench with a 10 mV offset on OTA1 prints the summing-node drift.
+     - A drift bench over 128 cycles
+     - not yet
+   * - A2
+     - With DYN_PD low a refresh in phase 1 would clamp a live OTA, and skipping it leaves the
+       gate levels to leak for 256 us.
+     - serious
+     - The split-gate refresh goes in reset, where it works with the OTAs on (not landed with
+       the split gates). The current bench decodes both conversions and compares them.
+     - ``current`` (row dynpd_code_delta)
+     - yes
+   * - A3
+     - START 1 ns after the sampling edge gives the bias the most time; START just before it
+       leaves about 6 us.
+     - serious
+     - See item 16.
+     - ``wakeup``
+     - yes
+   * - A4
+     - Nothing read CODE, so a controller that took the bit one edge early would pass.
+     - serious
+     - Already handled: every conversion compares CODE, read while DONE is high, with the code
+       decoded from BS, and the bench fails on a difference.
+     - ``convert3``, ``current``
+     - yes
