@@ -32,7 +32,7 @@ Figures from `signoff sim signoff/flocdc.toml BENCH --corner C` on that cut:
 | convert3 | stopped | not run | 1285 / 2424 / 3560, midpoint 1.5 LSB | |
 
 At typical the whole conversion stopped with "timestep too small" at 79 to 165 us (ngspice
-names node CLK), in every one of four runs, with and without a 20 fF wire load on CLK. The same
+named node CLK twice), in each of four runs, with and without a 20 fF wire load on CLK. The same
 OTAs converted at typical with the earlier phase generator and bias (1963 at 1.3 pF), and the
 present phase generator and bias convert at typical with the tied-gate OTAs, so the fault lies in
 the combination and was not found.
