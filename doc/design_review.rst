@@ -197,8 +197,9 @@ cases A1 to A4. The table keeps the same columns.
      - The fast 1.3 pF conversion stopped with "timestep too small" at 243 us, with Vcm at
        0.414 V and a replica that could source only its own 2 uA.
      - serious
-     - The Vcm follower sources the bottom-plate return; the conversion runs to the end.
-     - ``convert3`` at fast
+     - The Vcm follower sources the bottom-plate return; the fast conversions run to the end.
+       The 1.0 pF conversion at slow now stops instead (at 135 us), cause not found.
+     - ``convert3`` at every corner
      - yes
    * - A1
      - Split gates refreshed while OTA1's input floats take up its offset every cycle (1.5 mV a

@@ -44,9 +44,9 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 | `int1` | `cells/int1.sp` | OTA1, Cint1, Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
 | `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset |
 | `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
-| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir |
-| `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from CLK |
-| `flocdc` | `cells/flocdc.sp` | the top level, with the controller in Icarus through d_cosim and sg13g2_stdcell buffers |
+| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a follower that sources the bottom-plate return |
+| `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from the gated clock |
+| `flocdc` | `cells/flocdc.sp` | the top level, with the controller in Icarus through d_cosim, sg13g2_stdcell buffers and the clock gate (CLK or RSTI, on VDDD) |
 | `flocdc_ctrl` | `rtl/flocdc_ctrl.sv` | reset, 3 wake cycles, 128 conversion cycles, two accumulators, code |
 
 ## Ports
@@ -67,45 +67,43 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 ## Results
 
 All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 with the
-kit's models through `signoff sim signoff/flocdc.toml BENCH --corner CORNER`. The typical
-convert3 and current figures and every comparator and phases figure were taken on 2026-12-23,
-the rest on 2026-12-22, all with the same cells. The model rows have no figures yet.
+kit's models on 2026-12-23 with the cells of commit 1d48968. Every figure comes from the `.ci/run` of
+that commit on a clean clone (convert3 gave the same codes through `signoff sim` before it). The model rows have no figures yet.
 
 | row (limit) | typ | slow | fast | run |
 | --- | --- | --- | --- | --- |
-| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901) | 789 / 1808 / 2828 | 549 / 1474 / 2399 | stopped | convert3 |
-| midpoint error (at most 4 LSB) | 0.5 LSB | 0 LSB | not measured: the 1.3 pF run stops with "timestep too small" at 243 us | convert3 |
-| span error, typical (at most 3 %) | 0.44 % | | | convert3 |
-| span error (at most 15 %) | 0.44 % | 9.67 % | not measured | convert3 |
-| OTA1 phase margin (at least 60 deg) | 76.7 | 78.0 | 78.3 | stability |
-| OTA1 CMFB phase margin (at least 45 deg) | 91.4 | 95.4 | 93.1 | stability |
-| OTA2 phase margin (at least 60 deg) | 75.8 | 75.4 | 78.7 | stability |
-| OTA2 CMFB phase margin (at least 45 deg) | 94.3 | 101.6 | 93.7 | stability |
-| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 | 1.00 | 1.00 | startup |
-| wake-up (at most 10 us) | 10.99 us | 10.99 us | not measured: Vcm still moving at the end of the run | wakeup |
-| power-down current (at most 100 nA, fast) | | | 104.8 nA | powerdown |
-| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 2.3 mV | | | mismatch |
-| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.4 mV | | | mismatch |
-| supply current over a whole conversion (at most 16 uA) | 12.39 uA | | | current |
-| current with in-cycle power-down over without (at most 0.88) | 0.713 (12.39 / 17.37 uA) | | | current |
-| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 1808 / 1878, 70 LSB | | | current |
-| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.62 ns | 1.14 ns | comparator |
+| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 802 / 1822 / 2842 | stopped | 1109 / 2237 / 3364 | convert3 |
+| midpoint error (at most 4 LSB) | 0 LSB | not measured: the 1.0 pF run stops with "timestep too small" at 135 us | 0.5 LSB | convert3 |
+| span error, typical (at most 3 %) | 0.391 % | | | convert3 |
+| span error (at most 15 %) | 0.391 % | not measured | 10.107 % | convert3 |
+| OTA1 phase margin (at least 60 deg) | 77.5 deg (worst of three) | | | stability |
+| OTA1 CMFB phase margin (at least 45 deg) | 91.2 deg (worst) | | | stability |
+| OTA2 phase margin (at least 60 deg) | 75.1 deg (worst) | | | stability |
+| OTA2 CMFB phase margin (at least 45 deg) | 92.7 deg (worst) | | | stability |
+| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) | | | startup |
+| wake-up (at most 10 us) | no figure: Vcm 1.39 % off when RUN rises after the 6 us wake | 1.79 % off | 1.27 % off | wakeup |
+| power-down current (at most 100 nA, fast) | | | 47.0 nA | powerdown |
+| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | -1.76 mV (the figure signoff reports) | | | mismatch |
+| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.5 mV | | | mismatch |
+| supply current over a whole conversion (at most 16 uA) | not measured: the DYN_PD-low conversion stops with "timestep too small" at 175 us (12.64 uA in the run of 5c6eadc) | | | current |
+| current with in-cycle power-down over without (at most 0.88) | not measured (0.719 in the run of 5c6eadc) | | | current |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | not measured (1822 / 1888, 66 LSB in the run of 5c6eadc) | | | current |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 17.6 ns (worst, at slow) | | | comparator |
 | comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
-| non-overlap of P1 and P2 (project row, at least 20 ns) | 18.66 ns | 22.20 ns | 15.40 ns | phases |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 19.84 ns | 23.17 ns | 15.63 ns | phases |
 | OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
 
-The decoder's code equals the controller's CODE in every conversion above. Every row that is
-missed or not measured stands in `signoff/pending` with its reason, together with the parts not
-built yet (the model, the controller's bench and flow, the drawn core and the planted faults).
+Where a row shows one figure for several corners it is the worst, as signoff reports it. The
+decoder's code equals the controller's CODE in every conversion above. Every row that is missed
+or not measured stands in `signoff/pending` with its reason, together with the parts not built
+yet (the split-gate OTAs, the model, the controller's bench and flow, the drawn core and the
+planted faults).
 
-convert3 now runs its three conversions at once. At typical on 2026-12-23 they took 1837, 1900
-and 1918 s of CPU (31 to 32 CPU-minutes a conversion) and 33 minutes of wall time, while 2 to 3
-other ngspice runs shared the 8 cores. The two conversions of current took 1361 s (DYN_PD high)
-and 1195 s (DYN_PD low). Earlier runs on a quieter machine took 17 to 21 CPU-minutes a
-conversion. Whether the difference is the load alone was not checked, and no solver option was
-changed.
-`.ci/run` on a clean clone of the commit that added these benches took 62 minutes of wall time
-(219 CPU-minutes on 8 cores) and ended SIGNOFF OPEN, with every open item on the pending list.
+In that run a conversion took 878 to 917 s of CPU (about 15 CPU-minutes) while other benches
+shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine.
+`.ci/run` on a clean clone of commit 1d48968 took about 24 minutes of wall time on 8 cores. It
+ended SIGNOFF FAIL, because the current bench's stop left two rows unmeasured that were not yet
+on the pending list. They were added to it afterwards, and `.ci/run` was not run again.
 
 ## Running it
 
@@ -151,8 +149,9 @@ passives against the transistors (ss devices with bcs resistors and capacitors, 
 wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
 outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
 startup and powerdown benches there (and gain once it exists) and writes `doc/crossings.md`,
-failures too. In its run of 2026-12-23 on the cells of this commit the comparator and the bias
-start-up met their rows at every crossing. The non-overlap of the phases missed 20 ns at three
+failures too. Its one run so far (2026-12-23) was on the cells before the bias, the phase
+generator and the clock gating changed, and has not been repeated since. There the comparator and
+the bias start-up met their rows at every crossing. The non-overlap of the phases missed 20 ns at three
 crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down current was
 104.3 nA with ff devices, 1.32 V, 85 C and wcs passives. Both are on the pending list.
 
