@@ -103,7 +103,8 @@ In that run a conversion took 878 to 917 s of CPU (about 15 CPU-minutes) while o
 shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine.
 `.ci/run` on a clean clone of commit 1d48968 took about 24 minutes of wall time on 8 cores. It
 ended SIGNOFF FAIL, because the current bench's stop left two rows unmeasured that were not yet
-on the pending list. They were added to it afterwards, and `.ci/run` was not run again.
+on the pending list. With them added (commit 6b8e315), `.ci/run` on a clean clone with an empty
+HOME took 1771 s of wall time and ended SIGNOFF OPEN for both configurations.
 
 ## Running it
 
