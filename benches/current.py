@@ -9,27 +9,14 @@ sys.path.insert(0, str(ROOT))
 
 from flocdc import simulate  # noqa: E402
 
-TOP_CELL = ROOT / "cells" / "flocdc.sp"
-BODY = ROOT / "benches" / "conversion.sp"
 CX = "1.3p"
 MODES = [("on", 1), ("off", 0)]
 
 
 def main():
-    settings = simulate.settings()
-    if not TOP_CELL.is_file():
-        raise simulate.RunError(f"no top cell at {TOP_CELL}")
-    body, dropped = simulate.body(BODY, ROOT)
-    for line in dropped:
-        print(f"current: left out of the body (the header and netlist supply it): {line}", file=sys.stderr)
-
-    includes = [settings.header, settings.netlist, TOP_CELL]
-    jobs = []
-    for label, level in MODES:
-        title = f"flocdc conversion at Cx = {CX}F, DYN_PD {level}, corner {settings.corner}"
-        deck = simulate.deck(body, title, includes, {"cx": CX, "dynpd": level})
-        jobs.append(simulate.Job(f"dynpd_{label}", settings.folder / f"dynpd_{label}", deck))
-    results = simulate.run(jobs, settings.vddd)
+    points = [(f"dynpd_{label}", f"flocdc conversion at Cx = {CX}F, DYN_PD {level}", {"cx": CX, "dynpd": level})
+              for label, level in MODES]
+    settings, results = simulate.conversions("current", ROOT, points)
 
     on, off = results["dynpd_on"], results["dynpd_off"]
     idd_on = simulate.supply_current(on, settings.vddd)

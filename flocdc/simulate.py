@@ -4,6 +4,7 @@ import os
 import re
 import signal
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -222,6 +223,27 @@ def run(jobs, vddd):
         code, conversion, table = check(job, status, vddd)
         results[job.name] = Result(job.name, code, conversion, table, cpu)
     return results
+
+
+def conversions(bench, root, points):
+    """Run the conversion deck once for each point, all at once, and return the settings and results.
+
+    Each point is (name, title, values), and each run gets a process and a folder of its own.
+    """
+    current = settings()
+    top = Path(root) / "cells" / "flocdc.sp"
+    if not top.is_file():
+        raise RunError(f"no top cell at {top}")
+    text, dropped = body(Path(root) / "benches" / "conversion.sp", root)
+    for line in dropped:
+        print(f"{bench}: left out of the body (the header and netlist supply it): {line}", file=sys.stderr)
+
+    includes = [current.header, current.netlist, top]
+    jobs = []
+    for name, title, values in points:
+        whole = deck(text, f"{title}, corner {current.corner}", includes, values)
+        jobs.append(Job(name, current.folder / name, whole))
+    return current, run(jobs, current.vddd)
 
 
 def supply_current(result, vddd, supply=SUPPLY):
