@@ -35,9 +35,10 @@ XACLK CLKA CLK VDDA VSSA sg13g2_buf_2
 XBIAS VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM bias
 XPH VDDA VSSA CLKA EN RUN RSTI DYNPD BIT P1 P1B P2 P2B STEP STEPB REFDN REFDNB
 + OTA1ON OTA1ONB OTA2ON OTA2ONB STB TRK TRKB RST RSTB phases
-XINT1 VDDA VSSA CX VCM U1P U1N VBP1 VBN1 VCP VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB RST RSTB
-+ OTA1ON OTA1ONB int1
-XINT2 VDDA VSSA U1P U1N VCM U2P U2N VBP2 VBN2 VCP VCN P1 P1B P2 P2B RST RSTB OTA2ON OTA2ONB int2
+XINT1 VDDA VSSA CX VCM U1P U1N U1P U1N SUM1 SUM1 VBP1 VBN1 VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB
++ RST RSTB OTA1ON OTA1ONB int1
+XINT2 VDDA VSSA U1P U1N VCM U2P U2N U2P U2N SUM2P SUM2N SUM2P SUM2N VBP2 VBN2 VCN P1 P1B P2 P2B
++ RST RSTB OTA2ON OTA2ONB int2
 XCMP VDDA VSSA U1P U1N U2P U2N TRK TRKB STB BIT BITB comparator
 
 * wire estimates on the long nets between blocks

@@ -1,7 +1,10 @@
 * int1: first integrator, all signal charge on the positive input
-.subckt int1 VDDA VSSA TOP VCM OUTP OUTN VBP VBN VCP VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB RST RSTB ON ONB
+.subckt int1 VDDA VSSA TOP VCM OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB
++ RST RSTB ON ONB
 
-XOTA VDDA VSSA INP INN OUTP OUTN OUTP OUTN VBP VBN VCP VCN ON ONB ota1
+* SUM and INP, and CMP, CMN with the outputs, are joined outside, so a testbench can break both loops.
+* The PMOS gate levels of the OTA are refreshed during reset, when both inputs sit at Vcm.
+XOTA VDDA VSSA INP INN OUTP OUTN CMP CMN VBP VBN VCN ON ONB RST RSTB ota1
 
 * on-chip capacitors, top plates on TOP with the sensor electrode
 XCREF1 TOP REFBOT cap_cmim w=9.95u l=9.95u  ; 150 fF unit, Cref is 8 units
@@ -32,8 +35,8 @@ XMPN PEDBOT STEPB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p
 * top plates: Vcm in phase 1, summing node in phase 2
 XMTVN TOP P1 VCM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to the Chold switch
 XMTVP TOP P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMTIN TOP P2 INP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ns with 4 pF of top plates
-XMTIP TOP P2B INP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMTIN TOP P2 SUM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ns with 4 pF of top plates
+XMTIP TOP P2B SUM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * negative input holds Vcm from the instant the top plates leave it
 * Its switch opens on the same P1 edge and matches the top-plate switch, so their charge injection cancels.
@@ -42,18 +45,21 @@ XMHP INN P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XCHOLD INN VSSA cap_cmim w=52.9u l=52.9u  ; 4.2 pF, at least the top-plate capacitance for its kT/C
 
 * integrating capacitor and the positive output's dummy load
-XCINT INP OUTN cap_cmim w=115.4u l=115.4u  ; 20 pF keeps each output within 70 mV of its common mode
+XCINT SUM OUTN cap_cmim w=115.4u l=115.4u  ; 20 pF keeps each output within 70 mV of its common mode
 XCDUM OUTP VSSA cap_cmim w=18.2u l=18.2u  ; 0.5 pF only, so the common-mode loop brings OUTP back within the phase
 
 * reset: inputs to Vcm, outputs shorted
-XMRIN INP RST VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRIP INP RSTB VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* INN gets its own switch because P1 is low while the clock is stopped in reset.
+XMRHN INN RST VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRHP INN RSTB VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMRIN SUM RST VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRIP SUM RSTB VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRON OUTP RST OUTN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMROP OUTP RSTB OUTN VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire estimates
 CWTOP TOP VSSA 50f
-CWINP INP VSSA 15f
+CWSUM SUM VSSA 15f
 CWINN INN VSSA 15f
 CWOUTP OUTP VSSA 30f
 CWOUTN OUTN VSSA 30f

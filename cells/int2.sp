@@ -1,7 +1,10 @@
 * int2: second integrator, fully differential, U2 rises with U1
-.subckt int2 VDDA VSSA U1P U1N VCM OUTP OUTN VBP VBN VCP VCN P1 P1B P2 P2B RST RSTB ON ONB
+.subckt int2 VDDA VSSA U1P U1N VCM OUTP OUTN CMP CMN SUMP SUMN INP INN VBP VBN VCN P1 P1B P2 P2B
++ RST RSTB ON ONB
 
-XOTA VDDA VSSA INP INN OUTP OUTN OUTP OUTN VBP VBN VCP VCN ON ONB ota2
+* SUMP with INP, SUMN with INN, and CMP, CMN with the outputs are joined outside, so a testbench
+* can break both loops. The PMOS gate levels of the OTA are refreshed during reset.
+XOTA VDDA VSSA INP INN OUTP OUTN CMP CMN VBP VBN VCN ON ONB RST RSTB ota2
 
 * Cs2 samples U1 in phase 2 against Vcm
 XMAPN AP P2 U1P VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; 600 fF, well settled in 1 us
@@ -17,10 +20,10 @@ XMBNP BN P2B VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * Shorting the left plates takes the charge of U1 alone, whatever the common mode of integrator 1.
 XMSHN AP P1 AN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSHP AP P1B AN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXPN BP P1 INN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMXPP BP P1B INN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMXNN BN P1 INP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMXNP BN P1B INP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXPN BP P1 SUMN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMXPP BP P1B SUMN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMXNN BN P1 SUMP VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMXNP BN P1B SUMP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Cs2, 4 units a side
 XCSP1 AP BP cap_cmim w=9.95u l=9.95u
@@ -33,52 +36,52 @@ XCSN3 AN BN cap_cmim w=9.95u l=9.95u
 XCSN4 AN BN cap_cmim w=9.95u l=9.95u
 
 * Cint2, 20 units a side
-XCIP1 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP2 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP3 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP4 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP5 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP6 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP7 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP8 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP9 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP10 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP11 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP12 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP13 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP14 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP15 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP16 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP17 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP18 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP19 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIP20 INN OUTP cap_cmim w=9.95u l=9.95u
-XCIN1 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN2 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN3 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN4 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN5 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN6 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN7 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN8 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN9 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN10 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN11 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN12 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN13 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN14 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN15 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN16 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN17 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN18 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN19 INP OUTN cap_cmim w=9.95u l=9.95u
-XCIN20 INP OUTN cap_cmim w=9.95u l=9.95u
+XCIP1 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP2 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP3 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP4 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP5 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP6 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP7 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP8 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP9 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP10 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP11 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP12 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP13 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP14 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP15 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP16 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP17 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP18 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP19 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIP20 SUMN OUTP cap_cmim w=9.95u l=9.95u
+XCIN1 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN2 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN3 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN4 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN5 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN6 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN7 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN8 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN9 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN10 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN11 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN12 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN13 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN14 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN15 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN16 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN17 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN18 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN19 SUMP OUTN cap_cmim w=9.95u l=9.95u
+XCIN20 SUMP OUTN cap_cmim w=9.95u l=9.95u
 
 * reset: inputs to Vcm, outputs shorted
-XMRPN INP RST VCM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRPP INP RSTB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMRNN INN RST VCM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRNP INN RSTB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRPN SUMP RST VCM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRPP SUMP RSTB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRNN SUMN RST VCM VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRNP SUMN RSTB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMRON OUTP RST OUTN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMROP OUTP RSTB OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

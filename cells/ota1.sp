@@ -1,31 +1,52 @@
-* ota1: current-starved inverter-based cascode OTA with linear-MOS CMFB
-.subckt ota1 VDDA VSSA INP INN OUTP OUTN CMP CMN VBP VBN VCP VCN ON ONB
+* ota1: current-starved inverter-based cascode OTA, split PMOS gates, linear-MOS CMFB
+.subckt ota1 VDDA VSSA INP INN OUTP OUTN CMP CMN VBP VBN VCN ON ONB REF REFB
 
 * starving PMOS, shared by both halves
-XMPT SP GP VDDA VDDA sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=11.4u pd=1.52u  ; 8.4 uA at 0.42 uA/um, l=1u for matching to the bias
+XMPT SP GP VDDA VDDA sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=11.4u pd=1.52u  ; 9 uA at typ from VBP, l=1u to match the bias
+
+* PMOS gates, coupled from the inputs
+* Each PMOS gate sits on its coupling capacitor at the level VGATE, set while REF is high.
+XCPA INP GPA cap_cmim w=31.6u l=31.6u  ; 1.5 pF, about ten times the PMOS gate
+XCPB INN GPB cap_cmim w=31.6u l=31.6u
 
 * half A: INP drives OUTN
-XMPIA SPA INP SP VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u  ; weak inversion for gm/I, long for 1/f noise
-XMPCA OUTN VCP SPA VDDA sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=16.7u pd=0.76u  ; l=1u, short cascodes cost 3 dB of gain
-XMNCA OUTN VCN SNA VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=8.68u pd=0.76u
-XMNIA SNA INP SN VSSA sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=9.44u pd=1.52u  ; half the PMOS width, same current
+XMPIA SPA GPA SP VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u  ; weak inversion for gm/I, long for 1/f noise
+XMPCA OUTN VCASP SPA VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u
+XMNCA OUTN VCN SNA VSSA sg13_lv_nmos w=60u l=2u ng=8 as=14.2p ad=11.3p ps=75.6u pd=60.4u  ; sparse, so SNA sits 0.19 V above SN on VCN
+XMNIA SNA INP SN VSSA sg13_lv_nmos w=72u l=4u ng=8 as=17p ad=13.6p ps=90.8u pd=72.6u  ; replica input density per square at typ, l=4u for gds
 
 * half B: INN drives OUTP
-XMPIB SPB INN SP VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u
-XMPCB OUTP VCP SPB VDDA sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=16.7u pd=0.76u
-XMNCB OUTP VCN SNB VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=8.68u pd=0.76u
-XMNIB SNB INN SN VSSA sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=9.44u pd=1.52u
+XMPIB SPB GPB SP VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u
+XMPCB OUTP VCASP SPB VDDA sg13_lv_pmos w=32u l=2u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u
+XMNCB OUTP VCN SNB VSSA sg13_lv_nmos w=60u l=2u ng=8 as=14.2p ad=11.3p ps=75.6u pd=60.4u
+XMNIB SNB INN SN VSSA sg13_lv_nmos w=72u l=4u ng=8 as=17p ad=13.6p ps=90.8u pd=72.6u
 
-* starving NMOS
-* It carries about a tenth of the tail current, so the CMFB pair below sets the rest and with it the output common mode.
-XMNT SN GN VSSA VSSA sg13_lv_nmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* starving NMOS over the linear-MOS CMFB
+* The NMOS alone would carry about three times the PMOS current. The triode pair below it
+* degenerates it by about 50 mV, and its conductance follows the output common mode.
+XMNT SN GN CF VSSA sg13_lv_nmos w=24u l=1u ng=4 as=5.6p ad=4.2p ps=30.8u pd=23.1u
+XMCA CF CMN VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; W/L sets the output common mode
+XMCB CF CMP VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* linear-MOS CMFB beside the starving NMOS
-* CMP and CMN are tied to OUTP and OUTN outside, so a bench can open the common-mode loop there.
-* Its foot shares the starving gate, so the CMFB branch cannot drain the held outputs while the OTA is off.
-XMCA SN CMN CF VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; puts the output common mode near 0.55 V
-XMCB SN CMP CF VSSA sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCF CF GN VSSA VSSA sg13_lv_nmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=17.4u pd=1.52u  ; 5 mV in triode when on, so the CMFB pair keeps its control
+* PMOS gate and cascode levels
+* Two sinks on VBN pull about 0.5 uA each through rhigh. The tap sits a starving drop below
+* VDDA and the cascode foot one more drop below. Each diode copies the density of the device
+* it sets, so SP lands near the tap and SPA near the foot. Because the drops follow rhigh,
+* they shrink at fast and hot where a copy of the bias current alone would grow.
+XR1 VDDA TAP VSSA rhigh w=0.5u l=49u
+XR2 TAP FOOT VSSA rhigh w=0.5u l=115u
+XMDG VGATE VGATE TAP VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; input length
+XMDC VCASP VCASP FOOT VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; cascode length
+XMKG VGATE VBN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XCGATE VGATE VDDA cap_cmim w=12u l=12u  ; 0.2 pF
+XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick at turn-on
+
+* refresh of the PMOS gates
+XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRBN GPB REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRBP GPB REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * starving-gate drivers: bias line when on, rail when off
 XMSP1 GP ONB VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -1,31 +1,45 @@
-* ota2: ota1 scaled to 1.5 uA for the second integrator
-.subckt ota2 VDDA VSSA INP INN OUTP OUTN CMP CMN VBP VBN VCP VCN ON ONB
+* ota2: ota1 at the same densities, scaled to 1.6 uA for the second integrator
+.subckt ota2 VDDA VSSA INP INN OUTP OUTN CMP CMN VBP VBN VCN ON ONB REF REFB
 
 * starving PMOS, shared by both halves
-XMPT SP GP VDDA VDDA sg13_lv_pmos w=3.6u l=1u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u  ; 1.5 uA at 0.42 uA/um
+XMPT SP GP VDDA VDDA sg13_lv_pmos w=3.6u l=1u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u
+
+* PMOS gates, coupled from the inputs
+XCPA INP GPA cap_cmim w=14.1u l=14.1u  ; 0.3 pF, about ten times the PMOS gate
+XCPB INN GPB cap_cmim w=14.1u l=14.1u
 
 * half A: INP drives OUTN
-XMPIA SPA INP SP VDDA sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMPCA OUTN VCP SPA VDDA sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNCA OUTN VCN SNA VSSA sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNIA SNA INP SN VSSA sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPIA SPA GPA SP VDDA sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMPCA OUTN VCASP SPA VDDA sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMNCA OUTN VCN SNA VSSA sg13_lv_nmos w=11u l=2u ng=2 as=2.3p ad=1.9p ps=14.2u pd=11.3u
+XMNIA SNA INP SN VSSA sg13_lv_nmos w=13u l=4u ng=2 as=2.7p ad=2.2p ps=16.4u pd=13.1u
 
 * half B: INN drives OUTP
-XMPIB SPB INN SP VDDA sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-XMPCB OUTP VCP SPB VDDA sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMNCB OUTP VCN SNB VSSA sg13_lv_nmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMNIB SNB INN SN VSSA sg13_lv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPIB SPB GPB SP VDDA sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMPCB OUTP VCASP SPB VDDA sg13_lv_pmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+XMNCB OUTP VCN SNB VSSA sg13_lv_nmos w=11u l=2u ng=2 as=2.3p ad=1.9p ps=14.2u pd=11.3u
+XMNIB SNB INN SN VSSA sg13_lv_nmos w=13u l=4u ng=2 as=2.7p ad=2.2p ps=16.4u pd=13.1u
 
-* starving NMOS
-* It carries about 40% of the tail current, so the CMFB pair below sets the rest and with it the output common mode.
-XMNT SN GN VSSA VSSA sg13_lv_nmos w=0.55u l=1u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
+* starving NMOS over the linear-MOS CMFB
+XMNT SN GN CF VSSA sg13_lv_nmos w=4.3u l=1u ng=1 as=1.46p ad=1.46p ps=9.28u pd=9.28u
+XMCA CF CMN VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; W/L of the ota1 pair scaled by current
+XMCB CF CMP VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* linear-MOS CMFB beside the starving NMOS
-* CMP and CMN are tied to OUTP and OUTN outside, so a bench can open the common-mode loop there.
-* Its foot shares the starving gate, so the CMFB branch cannot drain the held outputs while the OTA is off.
-XMCA SN CMN CF VSSA sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCB SN CMP CF VSSA sg13_lv_nmos w=0.3u l=10u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMCF CF GN VSSA VSSA sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=8.68u pd=0.76u  ; a few mV in triode when on, so the CMFB pair keeps its control
+* PMOS gate and cascode levels, as in ota1 at 0.4 times the current
+XR1 VDDA TAP VSSA rhigh w=0.5u l=100u
+XR2 TAP FOOT VSSA rhigh w=0.5u l=220u
+XMDG VGATE VGATE TAP VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDC VCASP VCASP FOOT VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMKG VGATE VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCGATE VGATE VDDA cap_cmim w=8u l=8u
+XCCASP VCASP VDDA cap_cmim w=12u l=12u
+
+* refresh of the PMOS gates
+XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRBN GPB REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRBP GPB REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * starving-gate drivers: bias line when on, rail when off
 XMSP1 GP ONB VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
