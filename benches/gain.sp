@@ -32,9 +32,9 @@ cpad cx 0 0.2p
 * sets the input so that the outputs sit at +-move about their balance, and a 1 F capacitor
 * grounds the servo node for AC. The gain at 200 Hz, under the output pole and over the
 * resonances of the 1e12 H paths, is taken as the open-loop DC gain at that level.
-* Each case holds one integrator and the comparator as its load. The idle integrator is left
-* out, because its floating outputs stop the operating point, and neither capacitive load
-* nor an off switch bears on a DC gain.
+* Each case holds one integrator. The idle integrator is left out, because its floating
+* outputs stop the operating point, and so is the comparator after integrator 2 (its U2 pair
+* stops it too); neither capacitive load nor a gate bears on a DC gain.
 .param move=0
 .if (which == 1)
 bservo1 servo1 0 v = v(vcm) + (v(u1n) - v(u1p)) / 2 + {move}
@@ -56,22 +56,24 @@ lg1b g1b xint1.xota.gpb 1e12
 lhold vcm xint1.inn 1e12
 .endif
 
-* integrator 2, its inputs driven in antiphase about Vcm, U1 at Vcm through 1k
+* integrator 2, driven as integrator 1 on INP with INN at Vcm, U1 at Vcm through 1k
+* The open summing nodes and the shorted left plates of Cs2 get 1e12 ohm to Vcm.
 .if (which == 2)
-bservo2 servo2 0 v = (v(u2n) - v(u2p)) / 2 + {move}
+bservo2 servo2 0 v = v(vcm) + (v(u2n) - v(u2p)) / 2 + {move}
 lservo2 servo2 hold2 1e12
 chold2 hold2 0 1
-bin2p held2p 0 v = v(vcm) + v(hold2) / 2
-bin2n held2n 0 v = v(vcm) - v(hold2) / 2
-vin2p in2p held2p dc 0 ac 0.5
-vin2n in2n held2n dc 0 ac 0.5 180
+vin2p in2p hold2 dc 0 ac 1
+vin2n in2n vcm dc 0
 ru1p vcm u1p 1k
 ru1n vcm u1n 1k
+rsum2p sum2p vcm 1e12
+rsum2n sum2n vcm 1e12
+rleftp xint2.ap vcm 1e12
+rleftn xint2.an vcm 1e12
 xint2 vdda 0 u1p u1n vcm u2p u2n u2p u2n sum2p sum2n in2p in2n vbp2 vbn2 vcn p1 p1b p2 p2b
 + lo hi hi lo int2
-xcmp vdda 0 u1p u1n u2p u2n lo hi lo bit bitb comparator
 bg2a g2a 0 v = v(xint2.xota.vgate) + v(in2p) - v(vcm)
-bg2b g2b 0 v = v(xint2.xota.vgate) + v(in2n) - v(vcm)
+bg2b g2b 0 v = v(xint2.xota.vgate)
 lg2a g2a xint2.xota.gpa 1e12
 lg2b g2b xint2.xota.gpb 1e12
 .endif

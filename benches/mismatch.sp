@@ -1,15 +1,18 @@
 * flocdc mismatch: input offset and output common mode of OTA1 on its own bias
-* The mismatch sections mark the deck as one that draws mismatch, and also serve a hand run.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ_mismatch
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ_mismatch
-.param vdd=1.2
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
 
 xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm bias
-xota vdda 0 inp vcm outp outn outp outn vbp1 vbn1 vcp vcn vdda 0 ota1
+xota vdda 0 inp vcm outp outn outp outn vbp1 vbn1 vcn vdda 0 0 vdda ota1
+
+* refreshed PMOS gates
+* An operating point cannot see charge on a capacitor, so each PMOS gate is held through
+* 1e12 H at the level it was refreshed to with both inputs at Vcm, plus the move of its input.
+bga ga 0 v = v(xota.vgate) + v(inp) - v(vcm)
+bgb gb 0 v = v(xota.vgate)
+lga ga xota.gpa 1e12
+lgb gb xota.gpb 1e12
 
 * DC loop
 * INP is driven to Vcm plus half the output difference, so both outputs settle at the common

@@ -12,7 +12,8 @@ vdda vdda 0 {vdd}
 .subckt int1_loop vdda vssa p1 p1b p2 p2b rst rstb trk trkb dfwd dret dcur cfwd cret ccur
 + cx=1p dac=0 cac=0 dic=0 cic=0
 xbias vdda vssa vdda vssa vbp vbn vbp2 vbn2 vcp vcn vcm bias
-xota vdda vssa gate inn outp outn cmp cmn vbp vbn vcp vcn vdda vssa ota1
+xint1 vdda vssa top vcm outp outn cmp cmn sum gate vbp vbn vcn p1 p1b p2 p2b vssa vdda vssa vdda
++ rst rstb vdda vssa int1
 
 * loop breaks
 vdiff gate sum dc 0 ac {dac}
@@ -27,119 +28,56 @@ bdcur dcur vssa v = i(vdiff)
 bccur ccur vssa v = (i(vcmp) + i(vcmn)) / 2
 bcfwd cfwd vssa v = (v(cmp) + v(cmn)) / 2
 bcret cret vssa v = (v(outp) + v(outn)) / 2
-binputs inputs vssa v = (v(gate) + v(inn)) / 2
+binputs inputs vssa v = (v(gate) + v(xint1.inn)) / 2
 
 * DC paths, open at AC
+* The summing node has no DC path while it integrates or holds, so LSERVO (1e12 H) ties it to a
+* source at Vcm plus half the output difference. INN and the PMOS gates keep their charge,
+* so they are held through 1e12 H as well: INN at Vcm, each PMOS gate at its refreshed level
+* plus the move of its input since the refresh.
 bservo servo vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 lservo servo sum 1e12
-lhold vcm inn 1e12
+lhold vcm xint1.inn 1e12
+bga ga vssa v = v(xint1.xota.vgate) + v(gate) - v(vcm)
+bgb gb vssa v = v(xint1.xota.vgate) + v(xint1.inn) - v(vcm)
+lga ga xint1.xota.gpa 1e12
+lgb gb xint1.xota.gpb 1e12
 
-* sensor, pad and on-chip top plates
+* sensor and pad on the top plates, bottom plates at rest
 csensor top vssa {cx}
 cpad top vssa 0.2p
 cwcx top vssa 60f
-cwtop top vssa 50f
-xcref1 top refbot cap_cmim w=9.95u l=9.95u
-xcref2 top refbot cap_cmim w=9.95u l=9.95u
-xcref3 top refbot cap_cmim w=9.95u l=9.95u
-xcref4 top refbot cap_cmim w=9.95u l=9.95u
-xcref5 top refbot cap_cmim w=9.95u l=9.95u
-xcref6 top refbot cap_cmim w=9.95u l=9.95u
-xcref7 top refbot cap_cmim w=9.95u l=9.95u
-xcref8 top refbot cap_cmim w=9.95u l=9.95u
-xcoff1 top offbot cap_cmim w=9.95u l=9.95u
-xcoff2 top offbot cap_cmim w=9.95u l=9.95u
-xcoff3 top offbot cap_cmim w=9.95u l=9.95u
-xcoff4 top offbot cap_cmim w=9.95u l=9.95u
-xcoff5 top offbot cap_cmim w=9.95u l=9.95u
-xcoff6 top offbot cap_cmim w=9.95u l=9.95u
-xcped top pedbot cap_cmim w=9.95u l=9.95u
 
-* bottom-plate drivers at rest
-xmrp refbot vssa vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmrn refbot vssa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmop offbot vssa vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmon offbot vssa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmpp pedbot vdda vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmpn pedbot vdda vssa vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* integrator 2 as the load, its OTA idle; comparator tracking U1
+* Its floating nodes (Cs2 plates, summing nodes, outputs, PMOS gates) get 1e12 ohm or 1e12 H
+* to Vcm, which loads U1 by well under 1 pA.
+xint2 vdda vssa outp outn vcm u2p u2n u2p u2n s2p s2n s2p s2n vbp2 vbn2 vcn p1 p1b p2 p2b
++ rst rstb vssa vdda int2
+rs2p s2p vcm 1e12
+rs2n s2n vcm 1e12
+ru2p u2p vcm 1e12
+ru2n u2n vcm 1e12
+xcmp vdda vssa outp outn u2p u2n trk trkb vssa bit bitb comparator
+lg2a vcm xint2.xota.gpa 1e12
+lg2b vcm xint2.xota.gpb 1e12
+rleftp xint2.ap vcm 1e12
+rleftn xint2.an vcm 1e12
 
-* top-plate switches
-xmtvn top p1 vcm vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtvp top p1b vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmtin top p2 sum vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtip top p2b sum vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* negative input on Chold
-xmhn inn p1 vcm vssa sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmhp inn p1b vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xchold inn vssa cap_cmim w=52.9u l=52.9u
-
-* integrating capacitor and dummy
-xcint sum outn cap_cmim w=115.4u l=115.4u
-xcdum outp vssa cap_cmim w=48.25u l=48.25u
-
-* reset switches
-xmrin sum rst vcm vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrip sum rstb vcm vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmron outp rst outn vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrop outp rstb outn vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wires of integrator 1 and of U1P, U1N at the top level
-cwinp sum vssa 15f
-cwinn inn vssa 15f
-cwoutp outp vssa 50f
-cwoutn outn vssa 50f
-
-* Cs2 of integrator 2 on each output
-* The right plates' phase-1 switches lead to OTA2's inputs, which are taken as held at Vcm.
-xmapn ap p2 outp vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmapp ap p2b outp vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmann an p2 outn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmanp an p2b outn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbpn bp p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbpp bp p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbnn bn p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbnp bn p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmshn ap p1 an vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmshp ap p1b an vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmxpn bp p1 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxpp bp p1b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmxnn bn p1 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxnp bn p1b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcsp1 ap bp cap_cmim w=9.95u l=9.95u
-xcsp2 ap bp cap_cmim w=9.95u l=9.95u
-xcsp3 ap bp cap_cmim w=9.95u l=9.95u
-xcsp4 ap bp cap_cmim w=9.95u l=9.95u
-xcsn1 an bn cap_cmim w=9.95u l=9.95u
-xcsn2 an bn cap_cmim w=9.95u l=9.95u
-xcsn3 an bn cap_cmim w=9.95u l=9.95u
-xcsn4 an bn cap_cmim w=9.95u l=9.95u
-rleftp ap vcm 1e12
-rleftn an vcm 1e12
-
-* comparator U1 hold on each output
-xmtp1 outp trk holdp vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtp2 outp trkb holdp vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtn1 outn trk holdn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmtn2 outn trkb holdn vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xchp holdp vssa cap_cmim w=10u l=10u
-xchn holdn vssa cap_cmim w=10u l=10u
-
-* The operating point fails with plates that only leakage defines, so the hold plates keep the
-* output level through 1e12 H, as from the last tracking phase, and the left plates of Cs2
-* (above) get 1e12 ohm to Vcm, which loads an output by well under 1 pA when their switches are on.
-lholdp outp holdp 1e12
-lholdn outn holdn 1e12
+* The comparator's hold plates keep the output level through 1e12 H, as from the last
+* tracking phase, because an operating point fails with plates that only leakage defines.
+lholdp outp xcmp.holdp 1e12
+lholdn outn xcmp.holdn 1e12
 .ends int1_loop
 
 * integrator 2 around OTA2
-* Both inputs carry feedback, so the differential loop is broken at both gates and driven in
+* Both inputs carry feedback, so the differential loop is broken at both inputs and driven in
 * antiphase. Each summing node gets its own 1e12 H path to a source at Vcm plus half the output
 * difference, which is the integrating operating point with the inputs at Vcm.
 .subckt int2_loop vdda vssa p1 p1b p2 p2b rst rstb dfwd dret dcur cfwd cret ccur
 + dac=0 cac=0 dic=0 cic=0
 xbias vdda vssa vdda vssa vbp1 vbn1 vbp vbn vcp vcn vcm bias
-xota vdda vssa gatep gaten outp outn cmp cmn vbp vbn vcp vcn vdda vssa ota2
+xint2 vdda vssa u1p u1n vcm outp outn cmp cmn sump sumn gatep gaten vbp vbn vcn p1 p1b p2 p2b
++ rst rstb vdda vssa int2
 
 * loop breaks
 vdiffp gatep sump dc 0 ac {dac}
@@ -163,93 +101,17 @@ bservop servop vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 bservon servon vssa v = (v(outp) - v(outn)) / 2 + v(vcm)
 lservop servop sump 1e12
 lservon servon sumn 1e12
+bga ga vssa v = v(xint2.xota.vgate) + v(gatep) - v(vcm)
+bgb gb vssa v = v(xint2.xota.vgate) + v(gaten) - v(vcm)
+lga ga xint2.xota.gpa 1e12
+lgb gb xint2.xota.gpb 1e12
 
-* integrator 1 outputs, taken as held at Vcm
-xmapn ap p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmapp ap p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmann an p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmanp an p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbpn bp p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbpp bp p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmbnn bn p2 vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmbnp bn p2b vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* integrator 1 outputs as the source of U1, held at Vcm through the OTA's output resistance
+ru1p vcm u1p 10meg
+ru1n vcm u1n 10meg
 
-* Cs2 onto the crossed inputs
-xmshn ap p1 an vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmshp ap p1b an vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmxpn bp p1 sumn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxpp bp p1b sumn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmxnn bn p1 sump vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmxnp bn p1b sump vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xcsp1 ap bp cap_cmim w=9.95u l=9.95u
-xcsp2 ap bp cap_cmim w=9.95u l=9.95u
-xcsp3 ap bp cap_cmim w=9.95u l=9.95u
-xcsp4 ap bp cap_cmim w=9.95u l=9.95u
-xcsn1 an bn cap_cmim w=9.95u l=9.95u
-xcsn2 an bn cap_cmim w=9.95u l=9.95u
-xcsn3 an bn cap_cmim w=9.95u l=9.95u
-xcsn4 an bn cap_cmim w=9.95u l=9.95u
-rleftp ap vcm 1e12
-rleftn an vcm 1e12
-
-* Cint2, 20 units a side
-xcip1 sumn outp cap_cmim w=9.95u l=9.95u
-xcip2 sumn outp cap_cmim w=9.95u l=9.95u
-xcip3 sumn outp cap_cmim w=9.95u l=9.95u
-xcip4 sumn outp cap_cmim w=9.95u l=9.95u
-xcip5 sumn outp cap_cmim w=9.95u l=9.95u
-xcip6 sumn outp cap_cmim w=9.95u l=9.95u
-xcip7 sumn outp cap_cmim w=9.95u l=9.95u
-xcip8 sumn outp cap_cmim w=9.95u l=9.95u
-xcip9 sumn outp cap_cmim w=9.95u l=9.95u
-xcip10 sumn outp cap_cmim w=9.95u l=9.95u
-xcip11 sumn outp cap_cmim w=9.95u l=9.95u
-xcip12 sumn outp cap_cmim w=9.95u l=9.95u
-xcip13 sumn outp cap_cmim w=9.95u l=9.95u
-xcip14 sumn outp cap_cmim w=9.95u l=9.95u
-xcip15 sumn outp cap_cmim w=9.95u l=9.95u
-xcip16 sumn outp cap_cmim w=9.95u l=9.95u
-xcip17 sumn outp cap_cmim w=9.95u l=9.95u
-xcip18 sumn outp cap_cmim w=9.95u l=9.95u
-xcip19 sumn outp cap_cmim w=9.95u l=9.95u
-xcip20 sumn outp cap_cmim w=9.95u l=9.95u
-xcin1 sump outn cap_cmim w=9.95u l=9.95u
-xcin2 sump outn cap_cmim w=9.95u l=9.95u
-xcin3 sump outn cap_cmim w=9.95u l=9.95u
-xcin4 sump outn cap_cmim w=9.95u l=9.95u
-xcin5 sump outn cap_cmim w=9.95u l=9.95u
-xcin6 sump outn cap_cmim w=9.95u l=9.95u
-xcin7 sump outn cap_cmim w=9.95u l=9.95u
-xcin8 sump outn cap_cmim w=9.95u l=9.95u
-xcin9 sump outn cap_cmim w=9.95u l=9.95u
-xcin10 sump outn cap_cmim w=9.95u l=9.95u
-xcin11 sump outn cap_cmim w=9.95u l=9.95u
-xcin12 sump outn cap_cmim w=9.95u l=9.95u
-xcin13 sump outn cap_cmim w=9.95u l=9.95u
-xcin14 sump outn cap_cmim w=9.95u l=9.95u
-xcin15 sump outn cap_cmim w=9.95u l=9.95u
-xcin16 sump outn cap_cmim w=9.95u l=9.95u
-xcin17 sump outn cap_cmim w=9.95u l=9.95u
-xcin18 sump outn cap_cmim w=9.95u l=9.95u
-xcin19 sump outn cap_cmim w=9.95u l=9.95u
-xcin20 sump outn cap_cmim w=9.95u l=9.95u
-
-* reset switches
-xmrpn sump rst vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrpp sump rstb vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrnn sumn rst vcm vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrnp sumn rstb vcm vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmron outp rst outn vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrop outp rstb outn vdda sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* comparator U2 pair and wires
-xmu2p dp outp tail vssa sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmu2n dn outn tail vssa sg13_lv_nmos w=2u l=0.2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtail tail vssa vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrc dp vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrd dn vssa vdda vdda sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-cwoutp outp vssa 40f
-cwoutn outn vssa 40f
+* comparator as the load, strobing on U2
+xcmp vdda vssa vcm vcm outp outn vssa vdda vssa bit bitb comparator
 .ends int2_loop
 
 * cases, one per run
@@ -264,7 +126,7 @@ cwoutn outn vssa 40f
 .param which=1
 
 * The hold cases at the slow corner need far more Newton iterations than the default 100.
-.option itl1=5000
+.option itl1=5000 gminsteps=100 srcsteps=100
 .if (which == 1)
 xota1_integrate_cx1p0 vdda 0 0 vdda vdda 0 0 vdda vdda 0
 + fwd_ota1_integrate_cx1p0 ret_ota1_integrate_cx1p0 spare1 spare2 spare3 spare4 int1_loop cx=1.0p dac=1
@@ -344,7 +206,7 @@ set figures = ( ota1_pm_deg ota1_cm_pm_deg ota2_pm_deg ota2_cm_pm_deg )
 set last = ( 3 7 9 12 )
 set group = 1
 set worst = 1000
-set settled = 1
+set failed = 0
 
 foreach index 1 2 3 4 5 6 7 8 9 10 11 12
   set case = $names[$index]
@@ -404,10 +266,20 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12
   end
   let gain = vecmax(tdb[0, top])
 
+  * A case that cannot be measured fails its group: a wrong operating point, no crossover, or
+  * a common-mode loop gain under 30 dB sets the group's figure to 0.
+  set cm = 0
+  if $index > 3 & $index < 8
+    set cm = 1
+  end
+  if $index > 9
+    set cm = 1
+  end
   if $good = 0
-    echo "$case: operating point is not the integrating one, no margin taken"
-    set settled = 0
+    echo "$case: operating point is not the integrating one, the group fails"
+    set failed = 1
   else
+    echo "{$case}_dc_gain_db = $&gain"
     if crossing > 0
       let ugf = crossing / 1e6
       echo "{$case}_pm_deg = $&margin"
@@ -416,21 +288,26 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12
         set worst = "$&margin"
       end
     else
-      echo "$case: no crossover, loop gain below 0 dB from 10 Hz to 10 GHz"
+      echo "$case: no 0 dB crossing from 10 Hz to 10 GHz, the group fails"
+      set failed = 1
     end
-    echo "{$case}_dc_gain_db = $&gain"
+    if $cm = 1 & gain < 30
+      echo "$case: common-mode loop gain under 30 dB, the group fails"
+      set failed = 1
+    end
   end
 
   * worst case of each OTA and loop
-  * A case without a crossover has no margin, so it is left out.
   if $index = $last[$group]
-    if $worst < 1000 & $settled = 1
+    if $failed = 1
+      echo "$figures[$group] = 0"
+    else
       echo "$figures[$group] = $worst"
     end
     let next = $group + 1
     set group = "$&next"
     set worst = 1000
-    set settled = 1
+    set failed = 0
   end
 end
 .endc
