@@ -51,6 +51,7 @@ tran 2n 263.1u 0 20n
 * samples at the end of every conversion phase 2, where Cs2 and the comparator hold take U1
 let n = 128
 let ground = vector(n)
+let u1 = vector(n)
 let error = vector(n)
 let k = 0
 while k < n
@@ -60,6 +61,7 @@ while k < n
   meas tran vp1 find v(u1p) at=$&t
   meas tran vn1 find v(u1n) at=$&t
   let ground[k] = vs - vn
+  let u1[k] = vp1 - vn1
   let error[k] = (vp1 - vn1) - 2 * (vs - vn1)
   let k = k + 1
 end
@@ -72,10 +74,17 @@ let offset = mean(ground) * 1e3
 echo "summing_node_mv = $&offset"
 echo "sum_drift_mv = $&drift"
 
-* U1 against twice the voltage over Cint1, about its own mean
-let spread = error - mean(error)
-let u1max = vecmax(abs(spread)) * 1e3
-echo "u1_error_mv = $&u1max"
+* U1 against twice the voltage over Cint1
+* A part of the error in proportion to U1 only scales the second integrator's input, so it is
+* fitted out and printed as a gain error; the rest is the tracking error.
+let du = u1 - mean(u1)
+let de = error - mean(error)
+let slope = mean(du * de) / mean(du * du)
+let rest = de - slope * du
+let u1_gain_error = slope * 100
+let u1_error = vecmax(abs(rest)) * 1e3
+echo "u1_gain_error_pct = $&u1_gain_error"
+echo "u1_error_mv = $&u1_error"
 .endc
 
 .end
