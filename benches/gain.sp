@@ -49,15 +49,24 @@ xcmp vdda 0 u1p u1n vcm vcm hi lo lo bit bitb comparator
 * A DC analysis cannot see charge on a capacitor. Each PMOS gate is therefore held, through
 * 1e12 H, at its refreshed level plus the move of its input since the refresh, which is what
 * its coupling capacitor does. Chold holds INN at Vcm.
-bg1a g1a 0 v = v(xint1.xota.vgate) + v(in1) - v(vcm)
-bg1b g1b 0 v = v(xint1.xota.vgate)
+* The refreshed level is clipped 0.3 V below VDDA. Unclipped, the held gate could rise above
+* VDDA, open the PMOS refresh switch and lift VGATE with it, and at fast the operating point
+* settled there with both outputs near ground. In operation VGATE sits far below the clip.
+bg1a g1a 0 v = min(v(xint1.xota.vgate), v(vdda) - 0.3) + v(in1) - v(vcm)
+bg1b g1b 0 v = min(v(xint1.xota.vgate), v(vdda) - 0.3)
 lg1a g1a xint1.xota.gpa 1e12
 lg1b g1b xint1.xota.gpb 1e12
 lhold vcm xint1.inn 1e12
+
+* SUM1 and the top plates meet only capacitors and off switches here, so they are held at Vcm
+* through 1e12 H as well. The slow corner found no operating point without it.
+lsum1 vcm sum1 1e12
 .endif
 
 * integrator 2, driven as integrator 1 on INP with INN at Vcm, U1 at Vcm through 1k
-* The open summing nodes and the shorted left plates of Cs2 get 1e12 ohm to Vcm.
+* The open summing nodes and the shorted left plates of Cs2 are held only by leakage in
+* phase 1, and 1e12 ohm there left the operating point unsolvable. The summing nodes are held
+* at Vcm and the left plates at U1, each through 1e12 H.
 .if (which == 2)
 bservo2 servo2 0 v = v(vcm) + (v(u2n) - v(u2p)) / 2 + {move}
 lservo2 servo2 hold2 1e12
@@ -66,14 +75,14 @@ vin2p in2p hold2 dc 0 ac 1
 vin2n in2n vcm dc 0
 ru1p vcm u1p 1k
 ru1n vcm u1n 1k
-rsum2p sum2p vcm 1e12
-rsum2n sum2n vcm 1e12
-rleftp xint2.ap vcm 1e12
-rleftn xint2.an vcm 1e12
+lsum2p vcm sum2p 1e12
+lsum2n vcm sum2n 1e12
+lleftp u1p xint2.ap 1e12
+lleftn u1n xint2.an 1e12
 xint2 vdda 0 u1p u1n vcm u2p u2n u2p u2n sum2p sum2n in2p in2n vbp2 vbn2 vcn p1 p1b p2 p2b
 + lo hi hi lo int2
-bg2a g2a 0 v = v(xint2.xota.vgate) + v(in2p) - v(vcm)
-bg2b g2b 0 v = v(xint2.xota.vgate)
+bg2a g2a 0 v = min(v(xint2.xota.vgate), v(vdda) - 0.3) + v(in2p) - v(vcm)
+bg2b g2b 0 v = min(v(xint2.xota.vgate), v(vdda) - 0.3)
 lg2a g2a xint2.xota.gpa 1e12
 lg2b g2b xint2.xota.gpb 1e12
 .endif
@@ -93,6 +102,7 @@ foreach index 1 2
   set high = -1
   set restn = 0
   set restp = 0
+  set failed = 0
 
   * the rest level first, then levels about it
   foreach level $moves
@@ -113,11 +123,22 @@ foreach index 1 2
     set devp = "$&devp"
     ac lin 1 200 200
     let gain = abs(v({$out}n))
-    if abs(v({$out}p)) < gain
-      let gain = abs(v({$out}p))
+    let gainp = abs(v({$out}p))
+    if gainp < gain
+      let gain = gainp
     end
     let gain_db = db(gain)
     echo "$name: outp $outp V, outn $outn V, gain $&gain_db dB"
+
+    * The servo sets the output difference to twice the level. A point that misses it by more
+    * than 10 mV, whose common mode left rest by more than 50 mV, or with an output under 0.2 V,
+    * is not the integrating one.
+    let miss = abs(($outn - $outp) / 2 + $level)
+    let common = abs(($devn + $devp) / 2)
+    if miss > 0.01 | common > 0.05 | $outn < 0.2 | $outp < 0.2
+      echo "$name: operating point at level $level V is not the integrating one"
+      set failed = 1
+    end
     if abs($devn) <= 0.081 & abs($devp) <= 0.081 & gain < $worst
       set worst = "$&gain"
     end
@@ -129,13 +150,17 @@ foreach index 1 2
     end
   end
 
-  * the window must be reached both ways, or the figure is 0
+  * every level measured and the window reached both ways, or the figure is 0
+  if $failed = 1
+    echo "{$name}_gain_db = 0"
+  else
   if $low > -0.075 | $high < 0.075
     echo "$name: outputs reached only $low to $high V about rest"
     echo "{$name}_gain_db = 0"
   else
     let worst_db = db($worst)
     echo "{$name}_gain_db = $&worst_db"
+  end
   end
 end
 .endc

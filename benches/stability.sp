@@ -49,19 +49,25 @@ cpad top vssa 0.2p
 cwcx top vssa 60f
 
 * integrator 2 as the load, its OTA idle; comparator tracking U1
-* Its floating nodes (Cs2 plates, summing nodes, outputs, PMOS gates) get 1e12 ohm or 1e12 H
-* to Vcm, which loads U1 by well under 1 pA.
+* With OTA2 off, its inputs and outputs are held only by leakage, and 1e12 ohm there left the
+* operating point unsolvable. They are held at Vcm through 1e12 H instead, as the idle
+* integrator holds them in operation.
 xint2 vdda vssa outp outn vcm u2p u2n u2p u2n s2p s2n s2p s2n vbp2 vbn2 vcn p1 p1b p2 p2b
 + rst rstb vssa vdda int2
-rs2p s2p vcm 1e12
-rs2n s2n vcm 1e12
-ru2p u2p vcm 1e12
-ru2n u2n vcm 1e12
+ls2p s2p vcm 1e12
+ls2n s2n vcm 1e12
+lu2p u2p vcm 1e12
+lu2n u2n vcm 1e12
 xcmp vdda vssa outp outn u2p u2n trk trkb vssa bit bitb comparator
 lg2a vcm xint2.xota.gpa 1e12
 lg2b vcm xint2.xota.gpb 1e12
-rleftp xint2.ap vcm 1e12
-rleftn xint2.an vcm 1e12
+
+* The left plates of Cs2 float in phase 1, so each follows its side of U1 through 1e12 H, as
+* the plates do in operation. The sources are ideal and draw nothing from U1.
+bleftp leftp vssa v = v(outp)
+bleftn leftn vssa v = v(outn)
+lleftp leftp xint2.ap 1e12
+lleftn leftn xint2.an 1e12
 
 * The comparator's hold plates keep the output level through 1e12 H, as from the last
 * tracking phase, because an operating point fails with plates that only leakage defines.
@@ -107,8 +113,11 @@ lga ga xint2.xota.gpa 1e12
 lgb gb xint2.xota.gpb 1e12
 
 * integrator 1 outputs as the source of U1, held at Vcm through the OTA's output resistance
+* The left plates of Cs2 float in phase 1 and follow U1 through 1e12 H.
 ru1p vcm u1p 10meg
 ru1n vcm u1n 10meg
+lleftp u1p xint2.ap 1e12
+lleftn u1n xint2.an 1e12
 
 * comparator as the load, strobing on U2
 xcmp vdda vssa vcm vcm outp outn vssa vdda vssa bit bitb comparator
@@ -125,8 +134,8 @@ xcmp vdda vssa vcm vcm outp outn vssa vdda vssa bit bitb comparator
 * capacitance as the node has to ground in the hold phase.
 .param which=1
 
-* The hold cases at the slow corner need far more Newton iterations than the default 100.
-.option itl1=5000 gminsteps=100 srcsteps=100
+* Leave gminsteps and srcsteps at their defaults. Setting them swaps ngspice's dynamic gmin
+* stepping for the older stepping, which failed in every case here.
 .if (which == 1)
 xota1_integrate_cx1p0 vdda 0 0 vdda vdda 0 0 vdda vdda 0
 + fwd_ota1_integrate_cx1p0 ret_ota1_integrate_cx1p0 spare1 spare2 spare3 spare4 int1_loop cx=1.0p dac=1
