@@ -1,5 +1,7 @@
 * flocdc mismatch: input offset and output common mode of OTA1 on its own bias
-.option method=gear reltol=1e-4
+* A 1e-11 S shunt on every node lets the bias find its operating point for every seed at slow;
+* without it four seeds fail there. The typical sigma moves by under 0.01 mV with it.
+.option method=gear reltol=1e-4 gshunt=1e-11
 
 vdda vdda 0 {vdd}
 

@@ -22,11 +22,21 @@ XMNCB OUTP VCN SNB VSSA sg13_lv_nmos w=60u l=2u ng=8 as=14.2p ad=11.3p ps=75.6u 
 XMNIB SNB INN SN VSSA sg13_lv_nmos w=72u l=4u ng=8 as=17p ad=13.6p ps=90.8u pd=72.6u
 
 * starving NMOS over the linear-MOS CMFB
-* The NMOS alone would carry about three times the PMOS current. The triode pair below it
-* degenerates it by about 50 mV, and its conductance follows the output common mode.
+* The triode pair below XMNT degenerates it by 50 to 70 mV, and its conductance follows the
+* output common mode.
 XMNT SN GN CF VSSA sg13_lv_nmos w=24u l=1u ng=4 as=5.6p ad=4.2p ps=30.8u pd=23.1u
-XMCA CF CMN VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; W/L sets the output common mode
+XMCA CF CMN VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; six times the W/L of the reference pair
 XMCB CF CMP VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* NMOS starving gate from a copy of the starving PMOS
+* GN is made here rather than taken from VBN, so the ratio of the two starving currents no longer
+* rests on the small line references in the bias. The diode sits on a reference pair gated by
+* VCN, and the output common mode settles where the CMFB pair conducts as XMNT's share of the
+* reference pair does, near VCN, whatever the absolute current.
+XMPC GN GP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; an eighth of XMPT
+XMND GN GN CR VSSA sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; an eighth of XMNT
+XMRA CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; sets the common mode
+XMRB CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PMOS gate and cascode levels
 * Two sinks on VBN pull about 0.5 uA each through rhigh. The tap sits a starving drop below
@@ -48,11 +58,9 @@ XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMRBN GPB REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRBP GPB REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* starving-gate drivers: bias line when on, rail when off
+* starving-gate drivers: PMOS gate to its line when on, both gates to the rails when off
 XMSP1 GP ONB VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP2 GP ON VBP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP3 GP ON VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSN1 GN ON VBN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSN2 GN ONB VBN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN3 GN ONB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota1

@@ -25,6 +25,16 @@ XMNT SN GN CF VSSA sg13_lv_nmos w=4.3u l=1u ng=1 as=1.46p ad=1.46p ps=9.28u pd=9
 XMCA CF CMN VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; W/L of the ota1 pair scaled by current
 XMCB CF CMP VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* NMOS starving gate from a copy of the starving PMOS
+* GN is made here rather than taken from VBN, so the ratio of the two starving currents no longer
+* rests on the small line references in the bias. The diode sits on a reference pair gated by
+* VCN, and the output common mode settles where the CMFB pair conducts as XMNT's share of the
+* reference pair does, near VCN, whatever the absolute current.
+XMPC GN GP VDDA VDDA sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; a quarter of XMPT
+XMND GN GN CR VSSA sg13_lv_nmos w=1.1u l=1u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u  ; a quarter of XMNT
+XMRA CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; sets the common mode
+XMRB CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * PMOS gate and cascode levels, as in ota1 at 0.4 times the current
 XR1 VDDA TAP VSSA rhigh w=0.5u l=100u
 XR2 TAP FOOT VSSA rhigh w=0.5u l=220u
@@ -41,11 +51,9 @@ XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p p
 XMRBN GPB REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRBP GPB REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* starving-gate drivers: bias line when on, rail when off
+* starving-gate drivers: PMOS gate to its line when on, both gates to the rails when off
 XMSP1 GP ONB VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP2 GP ON VBP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSP3 GP ON VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSN1 GN ON VBN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSN2 GN ONB VBN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMSN3 GN ONB VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends ota2
