@@ -1,17 +1,34 @@
 # OTA1 output common-mode spread of 49 mV sigma
 
-With the linear-MOS CMFB (a triode pair under the starving NMOS), the mismatch bench gives
+With the linear-MOS CMFB (a triode pair under the starving NMOS), the mismatch bench gave
 49 mV sigma of output common mode over 30 seeds at typical, 29 mV at slow and 72 mV at fast,
 against 20 mV.
 
-Cause: the common mode settles where the degenerated NMOS current equals the PMOS current. A
-change in the ratio of the two starving currents is taken up by the triode conductance, so the
-common mode moves by about Vov (1 + n UT / VCF) per unit of ln(In / Ip), with Vov near 0.27 V
-(the common mode must sit 0.25 to 0.3 V above the NMOS threshold) and VCF near 50 mV. A 10%
-error in the current ratio moves the common mode by about 40 mV. The two ratios come from the
-separate VBP and VBN line references in the bias, whose reference devices are small (0.6/1 and
-0.42/1 um), and from the starving devices themselves.
+## Cause
 
-Not fixed. Either the NMOS starving gate is made inside each OTA from a copy of its own starving
-PMOS with large devices, or the bias line references are made large enough for about 2% sigma
-of current ratio.
+The common mode settles where the triode pair's conductance carries the starving current at the
+degeneration drop, so it moved with the absolute starving current and with the ratio of the N
+and P starving currents. A fit over the 30 typical seeds gave about 0.35 V per unit of
+ln(Ip / VCF), with the PMOS current spread at 7.5% and the drop VCF at 7%. Both came from the
+separate VBP and VBN line references in the bias, whose reference devices are small (0.6/1 and
+0.42/1 um).
+
+## Fix
+
+Each OTA now makes its own NMOS starving gate. A copy of the starving PMOS (an eighth of XMPT in
+OTA1, a quarter in OTA2) feeds a diode (XMND, the same fraction of XMNT), and the diode's source
+sits on a reference triode pair (XMRA, XMRB) gated by VCN. The common mode settles where the CMFB
+pair conducts as XMNT's share of the reference pair does, so it is referred to VCN and no longer to
+the absolute current. XMSN1 and XMSN2, which tied GN to VBN, are gone; XMSN3 still pulls GN to
+ground when the OTA is off, and the copy goes off with GP.
+
+| corner | before | after |
+| --- | --- | --- |
+| typ | 37.4 mV | 14.4 mV |
+| slow | not measured (4 seeds without an operating point) | 12.6 mV |
+| fast | 72.5 mV | 15.5 mV |
+
+The common mode now sits at 0.61 to 0.63 V at every corner (0.62 V on VCN at typical). What is
+left of the spread comes from the copy and the diode against XMPT and XMNT. Moving the reference
+down to put the common mode at 0.55 V gave 10 mV sigma, but cost 5 dB of gain, and the table above
+keeps the centred common mode.

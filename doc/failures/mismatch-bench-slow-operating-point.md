@@ -1,0 +1,17 @@
+# Mismatch bench without an operating point at slow
+
+At the slow corner, four of the mismatch bench's 30 seeds (13, 17, 19 and 22) gave no figure.
+ngspice's gmin and source stepping both failed in the bias (its constant-gm core came out as NaN),
+the transient fallback stopped with "timestep too small", and the rows read "not measured".
+
+## Cause
+
+The bias alone, with the mismatch drawn at slow and -40 C, has nodes that only high-impedance
+devices reach before it starts, and the `rshunt` of the project options did not give the solver a
+path there.
+
+## Fix
+
+The bench sets `gshunt=1e-11`, a 1e-11 S conductance from every node to ground. Every seed then
+converges at all three corners. At 1e-11 and 1e-10 S the failing seeds gave the same offset and
+common mode to 0.01 mV, and the typical sigma moved by less than that.
