@@ -6,9 +6,9 @@ the transient fallback stopped with "timestep too small", and the rows read "not
 
 ## Cause
 
-The bias alone, with the mismatch drawn at slow and -40 C, has nodes that only high-impedance
-devices reach before it starts, and the `rshunt` of the project options did not give the solver a
-path there.
+Not analysed in depth. The failing seeds stop in the bias, which the bench instantiates as the
+macro does. The 1e12 ohm `rshunt` of the project options was not enough for them, while a shunt
+conductance of 1e-11 S on every node is.
 
 ## Fix
 
