@@ -1,11 +1,27 @@
-# Summing-node drift of 0.56 mV at fast
+# Summing-node drift of 0.44 mV at fast
 
-With 10 mV of offset at OTA1's input, the summing node of integrator 1 moves by 0.089 mV over a
-conversion at typical but by 0.56 mV at fast (drift bench, the mean of the last 16 samples against
-samples 5 to 20), against 0.1 mV.
+With 10 mV of offset at OTA1's input, the summing node of integrator 1 moves over a conversion by
+far more at fast than at the other corners (drift bench, the mean of the last 16 samples against
+samples 5 to 20), against 0.1 mV:
 
-Cause: not found yet. The PMOS gates hold their refreshed level on 1.5 pF through switches that
-see only millivolts, so leakage alone should move them far less. The common-mode steps of OTA1 at
-fast (see the note on U1 at fast) are the first suspect.
+| corner | first cut | NMOS starving gate inside the OTA |
+| --- | --- | --- |
+| typ | 0.089 mV | 0.058 mV |
+| slow | not run | 0.025 mV |
+| fast | 0.56 mV | 0.44 mV |
 
-Not fixed.
+## Cause
+
+Not settled, but the held PMOS gates leak far more than their refresh switches suggest. With OTA1
+on at fast, an operating point with one PMOS gate held 10 mV above VGATE draws 104 pA from it and
+118 pA from the other gate (30 and 37 pA at typical). With OTA1 off it is 2 to 4 pA. The current
+flows only while the input devices conduct, so it is most likely gate current of the large
+PMOS input devices. On 1.5 pF and 1 us of on-time a cycle, that moves each gate by about
+0.07 mV a cycle, or 9 mV over the 128 cycles at fast. Both gates move nearly together, and the
+summing node takes up the part that differs between the two halves.
+
+## What is left
+
+The gate levels must either be refreshed every cycle, while each OTA input is tied to Vcm and
+cut from its integrating capacitor, or sit on coupling capacitors large enough for the leakage.
+Neither is built, and the fast figure stays listed.

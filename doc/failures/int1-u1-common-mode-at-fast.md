@@ -17,3 +17,8 @@ Not fixed.
 
 Over the whole 128 cycles the drift bench gives a proportional part of 7.2% at typical and 16.3%
 at fast, and a remainder of 23.0 mV at typical and 28.7 mV at fast.
+
+With the NMOS starving gate made inside OTA1 and its common mode referred to VCN, the drift bench
+gives a proportional part of -2.0% at typical, 9.3% at slow and -9.6% at fast, and a remainder of
+5.7 mV at typical, 19.1 mV at slow and 15.0 mV at fast. That is closer, but still far from the 2 mV
+budget, and the cause is still open.
