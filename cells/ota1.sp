@@ -29,10 +29,10 @@ XMCA CF CMN VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u
 XMCB CF CMP VSSA VSSA sg13_lv_nmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * NMOS starving gate from a copy of the starving PMOS
-* GN is made here rather than taken from VBN, so the ratio of the two starving currents no longer
-* rests on the small line references in the bias. The diode sits on a reference pair gated by
-* VCN, and the output common mode settles where the CMFB pair conducts as XMNT's share of the
-* reference pair does, near VCN, whatever the absolute current.
+* GN is made here and not taken from VBN, so the ratio of the N and P starving currents no longer
+* rests on the small line references in the bias. The diode's source sits on a reference pair
+* gated by VCN, so the output common mode settles near VCN whatever the starving current. The
+* copy's current charges GN at turn-on, which takes about 60 ns at slow (17 ns from the line).
 XMPC GN GP VDDA VDDA sg13_lv_pmos w=2.5u l=1u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; an eighth of XMPT
 XMND GN GN CR VSSA sg13_lv_nmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u  ; an eighth of XMNT
 XMRA CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; sets the common mode

@@ -25,11 +25,7 @@ XMNT SN GN CF VSSA sg13_lv_nmos w=4.3u l=1u ng=1 as=1.46p ad=1.46p ps=9.28u pd=9
 XMCA CF CMN VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; W/L of the ota1 pair scaled by current
 XMCB CF CMP VSSA VSSA sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* NMOS starving gate from a copy of the starving PMOS
-* GN is made here rather than taken from VBN, so the ratio of the two starving currents no longer
-* rests on the small line references in the bias. The diode sits on a reference pair gated by
-* VCN, and the output common mode settles where the CMFB pair conducts as XMNT's share of the
-* reference pair does, near VCN, whatever the absolute current.
+* NMOS starving gate from a copy of the starving PMOS, as in ota1
 XMPC GN GP VDDA VDDA sg13_lv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u  ; a quarter of XMPT
 XMND GN GN CR VSSA sg13_lv_nmos w=1.1u l=1u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u  ; a quarter of XMNT
 XMRA CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; sets the common mode
