@@ -1,6 +1,6 @@
 * flocdc mismatch: input offset and output common mode of OTA1 on its own bias
 * A 1e-11 S shunt on every node lets the bias find its operating point for every seed at slow;
-* without it four seeds fail there. The typical sigma moves by under 0.01 mV with it.
+* without it four or five of the 30 seeds fail there. The typical sigma moves by under 0.01 mV.
 .option method=gear reltol=1e-4 gshunt=1e-11
 
 vdda vdda 0 {vdd}

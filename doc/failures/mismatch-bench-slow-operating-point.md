@@ -3,6 +3,8 @@
 At the slow corner, four of the mismatch bench's 30 seeds (13, 17, 19 and 22) gave no figure.
 ngspice's gmin and source stepping both failed in the bias (its constant-gm core came out as NaN),
 the transient fallback stopped with "timestep too small", and the rows read "not measured".
+On the cells with the NMOS starving gate made inside the OTA, five seeds fail in the same way
+(10, 21, 22, 26 and 28).
 
 ## Cause
 
