@@ -12,13 +12,14 @@ samples 5 to 20), against 0.1 mV:
 
 ## Cause
 
-The held PMOS gates leak far more than their refresh switches suggest. With OTA1
-on at fast, an operating point with one PMOS gate held 10 mV above VGATE draws 104 pA from it and
-118 pA from the other gate (30 and 37 pA at typical). With OTA1 off it is 2 to 4 pA. The
-model's gate current of the PMOS input device accounts for it (63 pA on the source side and
-42 pA on the drain side of XMPIA), while the refresh switches leak under 1 fA. On 1.5 pF and 1 us of on-time a cycle, that moves each gate by about
-0.07 mV a cycle, or 9 mV over the 128 cycles at fast. Both gates move nearly together, and the
-summing node takes up the part that differs between the two halves.
+The held PMOS gates leak far more than their refresh switches suggest. We took an operating
+point of OTA1 alone at fast, with both inputs at Vcm (open loop, so the outputs sit near a rail)
+and one PMOS gate held 10 mV above VGATE. With OTA1 on, 104 pA flows from that gate and 118 pA
+from the other (30 and 37 pA at typical). With OTA1 off it is 2 to 4 pA. The model's gate current
+of the PMOS input device accounts for it (63 pA on the source side and 42 pA on the drain side of
+XMPIA), while the refresh switches leak under 1 fA. On 1.5 pF and 1 us of on-time a cycle, that
+moves each gate by about 0.07 mV a cycle, or 9 mV over the 128 cycles at fast. Both gates move
+nearly together, and the summing node takes up the part that differs between the two halves.
 
 ## What is left
 
