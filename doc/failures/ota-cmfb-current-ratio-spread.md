@@ -19,8 +19,11 @@ Each OTA now makes its own NMOS starving gate. A copy of the starving PMOS (an e
 OTA1, a quarter in OTA2) feeds a diode (XMND, the same fraction of XMNT), and the diode's source
 sits on a reference triode pair (XMRA, XMRB) gated by VCN. The common mode settles where the CMFB
 pair conducts as XMNT's share of the reference pair does, so it is referred to VCN and no longer to
-the absolute current. XMSN1 and XMSN2, which tied GN to VBN, are gone; XMSN3 still pulls GN to
-ground when the OTA is off, and the copy goes off with GP.
+the absolute current. XMSN1 and XMSN2, which tied GN to VBN, are gone. XMSN3 still pulls GN to
+ground when the OTA is off, and the copy goes off with GP. XMSN4 holds the diode's source at
+ground when the OTA is off, because nothing else reaches that node while VCN is down, and the drift
+bench found no operating point at slow without it. GN now takes about 60 ns to settle at turn-on
+at slow, against 17 ns from the VBN line.
 
 | corner | before | after |
 | --- | --- | --- |
