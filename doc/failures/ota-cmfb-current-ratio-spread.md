@@ -31,7 +31,8 @@ at slow, against 17 ns from the VBN line.
 | slow | not measured (4 seeds without an operating point) | 12.6 mV |
 | fast | 72.5 mV | 15.5 mV |
 
-The nominal common mode now sits at 0.61 to 0.63 V at every corner, with VCN at 0.62 V at typical. What is
+The nominal common mode of OTA1 now sits at 0.618 V at typical, 0.580 V at slow and 0.632 V at
+fast, with VCN at 0.62 V at typical. What is
 left of the spread comes from the copy and the diode against XMPT and XMNT. Moving the reference
 down to put the common mode at 0.55 V gave 10 mV sigma, but cost 5 dB of gain, and the table above
 keeps the centred common mode.
