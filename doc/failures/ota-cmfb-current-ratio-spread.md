@@ -32,6 +32,6 @@ at slow, against 17 ns from the VBN line.
 | fast | 72.5 mV | 15.5 mV |
 
 The nominal common mode of OTA1 now sits at 0.618 V at typical, 0.580 V at slow and 0.632 V at
-fast, with VCN at 0.62 V at typical. Doubling the reference pair's area did not reduce what is
+fast, with VCN at 0.62 V at typical. A reference pair of four times the area did not reduce what is
 left of the spread. Moving the reference to put the common mode at 0.55 V gave 10 mV sigma but
 cost 5 dB of gain, so the cells keep the centred common mode.
