@@ -25,11 +25,11 @@ ground when the OTA is off, because nothing else reaches that node while VCN is 
 bench found no operating point at slow without it. GN now takes about 60 ns to settle at turn-on
 at slow, against 17 ns from the VBN line.
 
-| corner | before | after |
+| corner | first cut (ac38bf5) | after |
 | --- | --- | --- |
 | typ | 37.4 mV | 14.4 mV |
 | slow | not measured (4 seeds without an operating point) | 12.6 mV |
-| fast | 72.5 mV | 15.5 mV |
+| fast | 59.3 mV | 15.5 mV |
 
 The nominal common mode of OTA1 now sits at 0.618 V at typical, 0.580 V at slow and 0.632 V at
 fast, with VCN at 0.62 V at typical. A reference pair of four times the area did not reduce what is
