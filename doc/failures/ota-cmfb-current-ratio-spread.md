@@ -1,8 +1,8 @@
-# OTA1 output common-mode spread of 49 mV sigma
+# OTA1 output common-mode spread of 37 to 59 mV sigma
 
 With the linear-MOS CMFB (a triode pair under the starving NMOS), the mismatch bench gave
-49 mV sigma of output common mode over 30 seeds at typical, 29 mV at slow and 72 mV at fast,
-against 20 mV.
+37 mV sigma of output common mode over 30 seeds at typical and 59 mV at fast, against 20 mV
+(the first cut's own runs had given 49, 29 and 72 mV at typical, slow and fast).
 
 ## Cause
 
