@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all rtl convert3 unit test sim crossings clean
+.PHONY: all rtl layout convert3 unit test sim crossings clean
 
 all: rtl
 
@@ -12,6 +12,13 @@ rtl: build/rtl/flocdc_ctrl.vvp
 build/rtl/flocdc_ctrl.vvp: rtl/flocdc_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s flocdc_ctrl -o $@ $<
+
+# integrator 1 drawn from the kit's PCells
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: layout/int1.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/int1.py $@
 
 # three-point conversion at one corner, its three conversions at once
 convert3: rtl
