@@ -45,7 +45,7 @@ XMHP INN P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XCHOLD INN VSSA cap_cmim w=52.9u l=52.9u  ; 4.2 pF, at least the top-plate capacitance for its kT/C
 
 * integrating capacitor and the positive output's dummy load
-XCINT SUM OUTN cap_cmim w=115.4u l=115.4u  ; 20 pF keeps each output within 70 mV of its common mode
+XCINT SUM OUTN cap_cmim w=115.4u l=115.4u  ; 20 pF keeps each output within 70 mV of its common mode, drawn as four 57.7u units (MIM.g)
 XCDUM OUTP VSSA cap_cmim w=18.2u l=18.2u  ; 0.5 pF only, so the common-mode loop brings OUTP back within the phase
 
 * reset: inputs to Vcm, outputs shorted
@@ -56,11 +56,4 @@ XMRIN SUM RST VCM VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMRIP SUM RSTB VCM VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMRON OUTP RST OUTN VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMROP OUTP RSTB OUTN VDDA sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire estimates
-CWTOP TOP VSSA 50f
-CWSUM SUM VSSA 15f
-CWINN INN VSSA 15f
-CWOUTP OUTP VSSA 30f
-CWOUTN OUTN VSSA 30f
 .ends int1

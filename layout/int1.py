@@ -253,7 +253,7 @@ def resistor(name, first, second, length, segments):
             box(index * pitch + 0.02, y - 0.13, (index + 1) * pitch + 0.48, y + 0.13))
     item.pins.append((0.25, -0.28, "Metal1", first))
     last = (segments - 1) * pitch + 0.25
-    item.pins.append((last, -0.28 if segments % 2 else piece + 0.28, "Metal1", second))
+    item.pins.append((last, piece + 0.28 if segments % 2 else -0.28, "Metal1", second))
     return item
 
 
@@ -406,7 +406,7 @@ def main(path):
     # channel tracks, rails at the outer edges
     top_pins_probe = [net for item in top_items for *_, net in item.pins]
     bottom_pins_probe = [net for item in bottom_items for *_, net in item.pins]
-    nets = sorted(set(top_pins_probe + bottom_pins_probe) | set(PORTS) - {"VDDA", "VSSA"})
+    nets = sorted((set(top_pins_probe + bottom_pins_probe) | set(PORTS)) - {"VDDA", "VSSA"})
     track_y = {"VSSA": RAIL_WIDTH / 2}
     y = RAIL_WIDTH + TRACK_PITCH
     for net in nets:
