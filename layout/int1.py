@@ -104,6 +104,16 @@ UNIT_SIDE = 9.95
 PORTS = ("VDDA VSSA TOP VCM OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B STEP STEPB "
          "REFDN REFDNB RST RSTB ON ONB").split()
 
+# channel tracks from the ground rail upwards; unlisted nets go last
+TRACK_ORDER = [
+    "STEP", "STEPB", "REFDN", "REFDNB", "P1", "P1B", "P2", "P2B", "RST", "RSTB", "ON", "ONB",
+    "REFBOT", "OFFBOT", "PEDBOT", "SHIELD",
+    "VBN", "VBP", "VCN", "GN", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "VCM",
+    "SHIELD", "TOP", "SHIELD", "SUM", "SHIELD", "INN", "SHIELD", "INP", "SHIELD",
+    "GPA", "SHIELD", "GPB", "SHIELD", "OUTN", "SHIELD", "OUTP", "SHIELD",
+    "VGATE", "VCASP", "SN", "SNA", "SNB", "SP", "SPA", "SPB",
+]
+
 # which side of the channel each item goes, in order from the left
 TOP_ROW = ["array", "CPA", "CPB", "pmos", "CINT1", "CINT2"]
 BOTTOM_ROW = ["CHOLD", "CDUM", "CGATE", "CCASP", "R1", "R2", "nmos", "CINT3", "CINT4"]
@@ -403,14 +413,18 @@ def main(path):
     top_items = flatten(TOP_ROW, items)
     bottom_items = flatten(BOTTOM_ROW, items)
 
-    # channel tracks, rails at the outer edges
-    top_pins_probe = [net for item in top_items for *_, net in item.pins]
-    bottom_pins_probe = [net for item in bottom_items for *_, net in item.pins]
-    nets = sorted((set(top_pins_probe + bottom_pins_probe) | set(PORTS)) - {"VDDA", "VSSA"})
+    # channel tracks from the ground rail up, switched nets kept apart from the inputs by shields
+    used = {net for item in top_items + bottom_items for *_, net in item.pins} | set(PORTS)
+    order = [net for net in TRACK_ORDER if net in used or net == "SHIELD"]
+    order += sorted(used - set(order) - {"VDDA", "VSSA"})
     track_y = {"VSSA": RAIL_WIDTH / 2}
+    shields = []
     y = RAIL_WIDTH + TRACK_PITCH
-    for net in nets:
-        track_y[net] = y
+    for net in order:
+        if net == "SHIELD":
+            shields.append(y)
+        else:
+            track_y[net] = y
         y += TRACK_PITCH
     track_y["VDDA"] = y - TRACK_PITCH + TRACK_WIDTH / 2 + 0.4 + RAIL_WIDTH / 2
     channel_top = track_y["VDDA"] + RAIL_WIDTH / 2
@@ -436,19 +450,27 @@ def main(path):
     check_risers(risers)
 
     # tracks and port labels
-    right = max(x for xs in spans.values() for x in xs)
+    right = max(x for xs in spans.values() for x in xs) + 0.5
     for net, y in track_y.items():
-        xs = spans.get(net, [0.0])
-        width = RAIL_WIDTH if net in ("VDDA", "VSSA") else TRACK_WIDTH
-        left = min(xs) - 0.5 if net in spans else -3.0
-        end = max(xs) + 0.5 if net in spans else -1.0
         if net in ("VDDA", "VSSA"):
-            left, end = -3.0, right + 0.5
+            left, end, width = -3.0, right, RAIL_WIDTH
+        elif net in spans:
+            left, end, width = min(spans[net]) - 0.5, max(spans[net]) + 0.5, TRACK_WIDTH
+        else:
+            left, end, width = -3.0, -1.0, TRACK_WIDTH
         top.shapes(layer("Metal4")).insert(box(left, y - width / 2, end, y + width / 2))
         if net in PORTS:
             pin = box(left, y - TRACK_WIDTH / 2, left + 1.0, y + TRACK_WIDTH / 2)
             top.shapes(layer("Metal4.pin")).insert(pin)
             top.shapes(layer("Metal4.pin")).insert(pya.DText(net, pya.DTrans(pin.center().x, y)))
+
+    # shields tied to the ground rail at the left end
+    for y in shields:
+        top.shapes(layer("Metal4")).insert(box(-2.3, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2))
+        via(top, -2.0, y, "Metal3", "Metal4")
+    if shields:
+        top.shapes(layer("Metal3")).insert(box(-2.15, track_y["VSSA"], -1.85, max(shields)))
+        via(top, -2.0, track_y["VSSA"], "Metal3", "Metal4")
 
     layout.write(path)
     bbox = top.dbbox()
