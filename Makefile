@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all rtl layout convert3 unit test sim crossings clean
+.PHONY: all rtl layout layout-picture convert3 unit test sim crossings clean
 
 all: rtl
 
@@ -19,6 +19,10 @@ layout: build/gds/int1.gds
 build/gds/int1.gds: layout/int1.py
 	mkdir -p $(@D)
 	$(PYTHON_EXE) layout/int1.py $@
+
+# the committed picture in doc/, remade by hand after a layout change
+layout-picture: build/gds/int1.gds
+	$(PYTHON_EXE) layout/int1_png.py $< doc/int1-layout.png
 
 # three-point conversion at one corner, its three conversions at once
 convert3: rtl

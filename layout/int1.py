@@ -349,34 +349,41 @@ def build_items():
         items[row[0]] = resistor(*row)
     items["array"] = unit_array()
 
+    # each transistor section: its matched groups first, then the single devices
     devices = OTA1 + SWITCHES
+    models = {row[0]: row[1] for row in devices}
     paired = set(MATCHED) | {second for second, _ in MATCHED.values()}
     for model in ("pmos", "nmos"):
-        run = []
-        for first, (second, pattern) in MATCHED.items():
-            if dict((row[0], row[1]) for row in devices)[first] == model:
-                run += matched_units(first, second, pattern, devices)
-        run += [transistor(*row) for row in devices if row[1] == model and row[0] not in paired]
-        items[model] = run
+        groups = [matched_units(first, second, pattern, devices)
+                  for first, (second, pattern) in MATCHED.items() if models[first] == model]
+        singles = [transistor(*row) for row in devices if row[1] == model and row[0] not in paired]
+        items[model] = (groups, singles)
     return items
 
 
 def flatten(names, items):
+    """Row order with substrate or well taps: at both ends and the middle of every matched
+    group, so that it stays symmetric, and every TAP_EVERY um among the single devices."""
     placed = []
     for name in names:
-        group = items[name]
-        if isinstance(group, list):
-            tap_model = "ntap1" if name == "pmos" else "ptap1"
-            placed.append(tap(f"{name}_tap0", tap_model))
-            since = 0.0
-            for index, item in enumerate(group):
-                placed.append(item)
-                since += item.bbox().width() + ITEM_GAP
-                if since > TAP_EVERY or index == len(group) - 1:
-                    placed.append(tap(f"{name}_tap{index + 1}", tap_model))
-                    since = 0.0
-        else:
-            placed.append(group)
+        if not isinstance(items[name], tuple):
+            placed.append(items[name])
+            continue
+        groups, singles = items[name]
+        model = "ntap1" if name == "pmos" else "ptap1"
+        taps = iter(range(1000))
+        placed.append(tap(f"{name}_tap{next(taps)}", model))
+        for group in groups:
+            half = len(group) // 2
+            placed += group[:half] + [tap(f"{name}_tap{next(taps)}", model)] + group[half:]
+            placed.append(tap(f"{name}_tap{next(taps)}", model))
+        since = 0.0
+        for index, item in enumerate(singles):
+            placed.append(item)
+            since += item.bbox().width() + ITEM_GAP
+            if since > TAP_EVERY or index == len(singles) - 1:
+                placed.append(tap(f"{name}_tap{next(taps)}", model))
+                since = 0.0
     return placed
 
 

@@ -124,7 +124,9 @@ SIGNOFF OPEN means that everything that failed is on the list in `signoff/pendin
 
 `make unit` runs the Python tests alone, in a few seconds. `make sim BENCH=wakeup CORNER=slow`
 runs one bench at one corner while designing, and `make crossings` runs the short block benches
-at the crossings of the ranges (see below).
+at the crossings of the ranges (see below). `make layout` draws integrator 1 into
+`build/gds/int1.gds` in a few seconds, and `signoff run signoff/int1.toml` judges it on its own
+(see "Integrator 1 layout" in `doc/`).
 
 ### Whole-circuit conversions
 
@@ -166,5 +168,6 @@ crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down 
 | `crossings/` | the crossing corners and the script that runs them |
 | `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `layout/` | the KLayout script that draws integrator 1, and the one that draws its picture |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met so far |
