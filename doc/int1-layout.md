@@ -64,7 +64,7 @@ Run on `signoff/int1.toml` with `signoff run signoff/int1.toml --only lock,drc,l
 | drc (kit KLayout deck, one thread) | 0 errors, about 9 s |
 | lvs | match |
 | area | int1.area_um2 = 93932 (508 um x 185 um) |
-| wiring capacitance | int1.wiring_fF = 1871 |
+| wiring capacitance | int1.wiring_fF = 1842 |
 | planted layout fault | caught by lvs |
 
 The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
@@ -72,13 +72,13 @@ The extracted netlist puts these loads on the nets whose wire loads the schemati
 
 | net | extracted | former estimate |
 | --- | --- | --- |
-| TOP | 131 | 50 |
-| SUM | 107 | 15 |
-| INN | 175 | 15 |
-| OUTP | 115 | 30 |
-| OUTN | 222 | 30 |
+| TOP | 128 | 50 |
+| SUM | 106 | 15 |
+| INN | 174 | 15 |
+| OUTP | 114 | 30 |
+| OUTN | 221 | 30 |
 
-The gate nodes GPA and GPB carry 94 and 85 fF, most of it the Metal5 bottom plates of CPA and
+The gate nodes GPA and GPB carry 92 and 83 fF, most of it the Metal5 bottom plates of CPA and
 CPB, whose top plates face the inputs as the schematic orders them.
 
 ## Changing the devices
