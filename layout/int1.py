@@ -136,7 +136,7 @@ def layer(name):
     number = {
         "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
         "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-        "NWell": (31, 0), "Metal4.pin": (50, 2), "Metal4.text": (50, 25),
+        "NWell": (31, 0), "Metal4.pin": (50, 2),
     }[name]
     return layout.layer(*number)
 
@@ -146,7 +146,7 @@ def box(x1, y1, x2, y2):
 
 
 def um(value):
-    return f"{value:.4g}u"
+    return f"{value:g}u"
 
 
 def pcell(name, params):
@@ -225,6 +225,8 @@ def matched_units(first, second, pattern, table):
     a, b = devices[first], devices[second]
     units = pattern.count("A")
     model, w, l, ng = a[1], a[2], a[3], a[4]
+    if ng % units or pattern.count("B") != units:
+        raise SystemExit(f"{first}, {second}: pattern {pattern} does not split ng={ng} evenly")
     rail = "VDDA" if model == "pmos" else "VSSA"
     items = []
     for index, letter in enumerate(pattern):
