@@ -67,6 +67,11 @@ Run on `signoff/int1.toml` with `signoff run signoff/int1.toml --only lock,drc,l
 | wiring capacitance | int1.wiring_fF = 1842 |
 | planted layout fault | caught by lvs |
 
+OTA1's phase margin on the extracted integrator, from `signoff sim signoff/int1.toml stability
+--corner CORNER` with bias, int2 and the comparator as schematics, is 71.7 deg at typical, 72.0 at
+slow and 71.9 at fast (the hold case is the worst in each), against the 60 deg of its row. The
+whole int1 configuration, with its spec check, has not been run.
+
 The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
 (fF, to every other net including the rails and shields):
 
