@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
@@ -31,8 +32,8 @@ convert3: rtl
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-# the Python tests, then every signoff configuration, whole
-test: rtl unit
+# the Python tests, then every signoff configuration, whole (int1's needs its layout)
+test: rtl unit layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow

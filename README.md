@@ -109,14 +109,15 @@ HOME took 1771 s of wall time and ended SIGNOFF OPEN for both configurations.
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
-interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's sign-off
-tool. The system Python refuses `pip install`, so NumPy comes from the distribution:
+interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, a Python with KLayout's `pya` module
+named by `$PYTHON_EXE` (for the layout script), and `signoff`, the project's sign-off tool. The
+system Python refuses `pip install`, so NumPy comes from the distribution:
 
     sudo apt-get install python3-numpy
 
 `.ci/run` does exactly that (it installs `make`, `git` and `python3-numpy` where they are
-missing), checks that the EDA tools and the kit are there, builds the controller from source
-and runs `make test`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off;
+missing), checks that the EDA tools, the kit and `$PYTHON_EXE` are there, builds the controller
+from source and runs `make test`, which draws the layout first. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off;
 SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
     make convert3    # three-point conversion at typical, prints the three codes
