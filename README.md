@@ -117,8 +117,9 @@ system Python refuses `pip install`, so NumPy comes from the distribution:
 
 `.ci/run` does exactly that (it installs `make`, `git` and `python3-numpy` where they are
 missing), checks that the EDA tools, the kit and `$PYTHON_EXE` are there, builds the controller
-from source and runs `make test`, which draws the layout first. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off;
-SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+from source and runs `make test`, which draws the layout first. Only the last line of
+`signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that everything that failed is on
+the list in `signoff/pending`.
 
     make convert3    # three-point conversion at typical, prints the three codes
     make test        # Python tests, then signoff run on every configuration in signoff/
