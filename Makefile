@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all rtl convert3 unit test sim crossings clean
+.PHONY: all rtl layout layout-picture convert3 unit test sim crossings clean
 
 all: rtl
 
@@ -13,6 +14,17 @@ build/rtl/flocdc_ctrl.vvp: rtl/flocdc_ctrl.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s flocdc_ctrl -o $@ $<
 
+# integrator 1 drawn from the kit's PCells
+layout: build/gds/int1.gds
+
+build/gds/int1.gds: layout/int1.py
+	mkdir -p $(@D)
+	$(PYTHON_EXE) layout/int1.py $@
+
+# the committed picture in doc/, remade by hand after a layout change
+layout-picture: build/gds/int1.gds
+	$(PYTHON_EXE) layout/int1_png.py $< doc/int1-layout.png
+
 # three-point conversion at one corner, its three conversions at once
 convert3: rtl
 	signoff sim signoff/flocdc.toml convert3 --corner $(CORNER)
@@ -20,8 +32,8 @@ convert3: rtl
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
-# the Python tests, then every signoff configuration, whole
-test: rtl unit
+# the Python tests, then every signoff configuration, whole (int1's needs its layout)
+test: rtl unit layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow

@@ -109,22 +109,26 @@ HOME took 1771 s of wall time and ended SIGNOFF OPEN for both configurations.
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
-interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, and `signoff`, the project's sign-off
-tool. The system Python refuses `pip install`, so NumPy comes from the distribution:
+interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, a Python with KLayout's `pya` module
+named by `$PYTHON_EXE` (for the layout script), and `signoff`, the project's sign-off tool. The
+system Python refuses `pip install`, so NumPy comes from the distribution:
 
     sudo apt-get install python3-numpy
 
 `.ci/run` does exactly that (it installs `make`, `git` and `python3-numpy` where they are
-missing), checks that the EDA tools and the kit are there, builds the controller from source
-and runs `make test`. Only the last line of `signoff run`, SIGNOFF PASS, is a sign-off;
-SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+missing), checks that the EDA tools, the kit and `$PYTHON_EXE` are there, builds the controller
+from source and runs `make test`, which draws the layout first. Only the last line of
+`signoff run`, SIGNOFF PASS, is a sign-off; SIGNOFF OPEN means that everything that failed is on
+the list in `signoff/pending`.
 
     make convert3    # three-point conversion at typical, prints the three codes
     make test        # Python tests, then signoff run on every configuration in signoff/
 
 `make unit` runs the Python tests alone, in a few seconds. `make sim BENCH=wakeup CORNER=slow`
 runs one bench at one corner while designing, and `make crossings` runs the short block benches
-at the crossings of the ranges (see below).
+at the crossings of the ranges (see below). `make layout` draws integrator 1 into
+`build/gds/int1.gds` in a few seconds, and `signoff run signoff/int1.toml` judges it on its own
+(see "Integrator 1 layout" in `doc/`).
 
 ### Whole-circuit conversions
 
@@ -166,5 +170,6 @@ crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down 
 | `crossings/` | the crossing corners and the script that runs them |
 | `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
+| `layout/` | the KLayout script that draws integrator 1, and the one that draws its picture |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the design failures met so far |
