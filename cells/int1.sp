@@ -45,7 +45,10 @@ XMHP INN P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u 
 XCHOLD INN VSSA cap_cmim w=52.9u l=52.9u  ; 4.2 pF, at least the top-plate capacitance for its kT/C
 
 * integrating capacitor and the positive output's dummy load
-XCINT SUM OUTN cap_cmim w=115.4u l=115.4u  ; 20 pF keeps each output within 70 mV of its common mode, drawn as four 57.7u units (MIM.g)
+XCINT1 SUM OUTN cap_cmim w=57.7u l=57.7u  ; 20 pF in four units, since one MIM may not exceed 5625 um2 (MIM.g)
+XCINT2 SUM OUTN cap_cmim w=57.7u l=57.7u
+XCINT3 SUM OUTN cap_cmim w=57.7u l=57.7u
+XCINT4 SUM OUTN cap_cmim w=57.7u l=57.7u
 XCDUM OUTP VSSA cap_cmim w=18.2u l=18.2u  ; 0.5 pF only, so the common-mode loop brings OUTP back within the phase
 
 * reset: inputs to Vcm, outputs shorted

@@ -33,9 +33,12 @@ OTA1 = [
     ("MSP1", "pmos", 1, 0.13, 1, "GP", "ONB", "VBP"),
     ("MSP2", "nmos", 1, 0.13, 1, "GP", "ON", "VBP"),
     ("MSP3", "pmos", 1, 0.13, 1, "GP", "ON", "VDDA"),
-    ("MSN1", "nmos", 1, 0.13, 1, "GN", "ON", "VBN"),
-    ("MSN2", "pmos", 1, 0.13, 1, "GN", "ONB", "VBN"),
     ("MSN3", "nmos", 1, 0.13, 1, "GN", "ONB", "VSSA"),
+    ("MSN4", "nmos", 0.3, 0.13, 1, "CR", "ONB", "VSSA"),
+    ("MPC", "pmos", 2.5, 1, 1, "GN", "GP", "VDDA"),
+    ("MND", "nmos", 3, 1, 1, "GN", "GN", "CR"),
+    ("MRA", "nmos", 0.3, 3, 1, "CR", "VCN", "VSSA"),
+    ("MRB", "nmos", 0.3, 3, 1, "CR", "VCN", "VSSA"),
 ]
 
 # OTA1 resistors: name, first end, second end, l (um), segments in series
@@ -108,7 +111,7 @@ PORTS = ("VDDA VSSA TOP VCM OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B 
 TRACK_ORDER = [
     "STEP", "STEPB", "REFDN", "REFDNB", "P1", "P1B", "P2", "P2B", "RST", "RSTB", "ON", "ONB",
     "REFBOT", "OFFBOT", "PEDBOT", "SHIELD",
-    "VBN", "VBP", "VCN", "GN", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "VCM",
+    "VBN", "VBP", "VCN", "GN", "CR", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "VCM",
     "SHIELD", "TOP", "SHIELD", "SUM", "SHIELD", "INN", "SHIELD", "INP", "SHIELD",
     "GPA", "SHIELD", "GPB", "SHIELD", "OUTN", "SHIELD", "OUTP", "SHIELD",
     "VGATE", "VCASP", "SN", "SNA", "SNB", "SP", "SPA", "SPB",
