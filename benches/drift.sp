@@ -26,10 +26,10 @@ csense exc cx 1.3p
 cpad cx 0 0.2p
 
 * analog blocks as in the macro, with the offset source at the OTA1 input
-xbias vdda 0 en wake vbp1 vbn1 vbp2 vbn2 vcp vcn vcm bias
+xbias vdda 0 en wake vbp1 vbn1 vbp2 vbn2 vcp vcn vcm vtop bias
 xph vdda 0 clk en run rsti dynpd bit p1 p1b p2 p2b step stepb refdn refdnb
 + ota1on ota1onb ota2on ota2onb stb trk trkb rst rstb phases
-xint1 vdda 0 cx vcm u1p u1n u1p u1n sum1 in1 vbp1 vbn1 vcn p1 p1b p2 p2b step stepb refdn refdnb
+xint1 vdda 0 cx vcm vtop u1p u1n u1p u1n sum1 in1 vbp1 vbn1 vcn p1 p1b p2 p2b step stepb refdn refdnb
 + rst rstb ota1on ota1onb int1
 vos in1 sum1 dc 10m
 xint2 vdda 0 u1p u1n vcm u2p u2n u2p u2n sum2p sum2n sum2p sum2n vbp2 vbn2 vcn p1 p1b p2 p2b

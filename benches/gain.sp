@@ -2,7 +2,7 @@
 .option method=gear reltol=1e-4
 
 vdda vdda 0 {vdd}
-xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm bias
+xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm vtop bias
 
 * phase lines, static through 1k
 * Case 1 holds phase 2 (integrator 1 integrates), case 2 phase 1 (integrator 2 integrates).
@@ -41,7 +41,7 @@ bservo1 servo1 0 v = v(vcm) + (v(u1n) - v(u1p)) / 2 + {move}
 lservo1 servo1 hold1 1e12
 chold1 hold1 0 1
 vin1 in1 hold1 dc 0 ac 1
-xint1 vdda 0 cx vcm u1p u1n u1p u1n sum1 in1 vbp1 vbn1 vcn p1 p1b p2 p2b lo hi lo hi
+xint1 vdda 0 cx vcm vtop u1p u1n u1p u1n sum1 in1 vbp1 vbn1 vcn p1 p1b p2 p2b lo hi lo hi
 + lo hi hi lo int1
 xcmp vdda 0 u1p u1n vcm vcm hi lo lo bit bitb comparator
 

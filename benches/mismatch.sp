@@ -3,7 +3,7 @@
 
 vdda vdda 0 {vdd}
 
-xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm bias
+xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm vtop bias
 xota vdda 0 inp vcm outp outn outp outn vbp1 vbn1 vcn vdda 0 0 vdda ota1
 
 * refreshed PMOS gates

@@ -11,8 +11,8 @@ vdda vdda 0 {vdd}
 * integrating one with both outputs at the OTA's own common mode.
 .subckt int1_loop vdda vssa p1 p1b p2 p2b rst rstb trk trkb dfwd dret dcur cfwd cret ccur
 + cx=1p dac=0 cac=0 dic=0 cic=0
-xbias vdda vssa vdda vssa vbp vbn vbp2 vbn2 vcp vcn vcm bias
-xint1 vdda vssa top vcm outp outn cmp cmn sum gate vbp vbn vcn p1 p1b p2 p2b vssa vdda vssa vdda
+xbias vdda vssa vdda vssa vbp vbn vbp2 vbn2 vcp vcn vcm vtop bias
+xint1 vdda vssa top vcm vtop outp outn cmp cmn sum gate vbp vbn vcn p1 p1b p2 p2b vssa vdda vssa vdda
 + rst rstb vdda vssa int1
 
 * loop breaks
@@ -81,7 +81,7 @@ lholdn outn xcmp.holdn 1e12
 * difference, which is the integrating operating point with the inputs at Vcm.
 .subckt int2_loop vdda vssa p1 p1b p2 p2b rst rstb dfwd dret dcur cfwd cret ccur
 + dac=0 cac=0 dic=0 cic=0
-xbias vdda vssa vdda vssa vbp1 vbn1 vbp vbn vcp vcn vcm bias
+xbias vdda vssa vdda vssa vbp1 vbn1 vbp vbn vcp vcn vcm vtop bias
 xint2 vdda vssa u1p u1n vcm outp outn cmp cmn sump sumn gatep gaten vbp vbn vcn p1 p1b p2 p2b
 + rst rstb vdda vssa int2
 

@@ -6,8 +6,8 @@ VDDA vdda 0 {vdd}
 VEN ens 0 pwl(0 0 20u 0 20.01u {vdd})
 REN ens en 1k
 
-XRAMP vramp 0 vramp 0 vbp1r vbn1r vbp2r vbn2r vcpr vcnr vcmr bias
-XREL vdda 0 en 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm bias
+XRAMP vramp 0 vramp 0 vbp1r vbn1r vbp2r vbn2r vcpr vcnr vcmr vtopr bias
+XREL vdda 0 en 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm vtop bias
 
 * starving PMOS of OTA1 as the load, drain held where it sits in the OTA
 XMLR dr vbp1r vramp vramp sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=11.4u pd=1.52u

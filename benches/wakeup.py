@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Post-processing of the wakeup bench: wake-up time and settling of every bias line."""
+"""Post-processing of the wakeup bench: wake-up time, settling of every bias line, and Vcm and
+the top-plate reference through the bottom-plate returns."""
 
 import os
 import sys
@@ -9,7 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from flocdc import settle, waveform  # noqa: E402
 
-LINES = ["v(xdut.vbp1)", "v(xdut.vbn1)", "v(xdut.vbp2)", "v(xdut.vbn2)", "v(xdut.vcp)", "v(xdut.vcn)", "v(xdut.vcm)"]
+VCM = "v(xdut.vcm)"
+VTOP = "v(xdut.vtop)"
+LINES = ["v(xdut.vbp1)", "v(xdut.vbn1)", "v(xdut.vbp2)", "v(xdut.vbn2)", "v(xdut.vcp)", "v(xdut.vcn)", VCM, VTOP]
 PMOS_LINES = ["v(xdut.vbp1)", "v(xdut.vbp2)"]
 WAKES = 2
 
@@ -34,7 +37,14 @@ def main():
         for name in LINES:
             print(f"wake{number}_{label(name)}_at_run_pct = {wake.at_run[name] * 100:.3f}")
             print(f"wake{number}_{label(name)}_ripple_pct = {wake.ripple[name] * 100:.3f}")
+        print(f"wake{number}_vcm_phase1_pct = {wake.excursion[VCM] * 100:.3f}")
+        print(f"wake{number}_vcm_phase2_pct = {wake.excursion_phase_two[VCM] * 100:.3f}")
+        residue = settle.spread(table, VTOP, VCM, wake.phase_one_ends)
+        print(f"wake{number}_vtop_residue_mv = {residue * 1e3:.4f}")
         failures += [f"wake {number}: {failure}" for failure in wake.failures()]
+
+    # Vcm at every time point of phase 1 while converting, bottom-plate returns included
+    print(f"vcm_return_pct = {max(wake.excursion[VCM] for wake in wakes) * 100:.3f}")
 
     # Only a wake whose lines have all settled gives a figure.
     if failures:

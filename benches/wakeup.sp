@@ -2,8 +2,10 @@
 .include ../cells/flocdc.sp
 .model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
 
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* supplies ramp up from zero, because at slow the whole circuit finds no operating point
+* with them at full level from the start
+VDDA vdda 0 pwl(0 0 0.2u {vdd})
+VDDD vddd 0 pwl(0 0 0.2u {vddd})
 
 * two wakes in one run
 * START rises 10 ns before the sampling edge at 3 us, which leaves the bias the least time. RST_N
@@ -15,7 +17,7 @@ VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd} 41.5u {vddd} 41.502u 0 49.5u 0 49.502u 
 RRST rsts rst_n 1k
 VSTART starts 0 pwl(0 0 2.990u 0 2.992u {vddd} 5u {vddd} 5.002u 0 51.001u 0 51.003u {vddd} 55u {vddd} 55.002u 0)
 RSTART starts start 1k
-VDYN dyns 0 {vddd}
+VDYN dyns 0 pwl(0 0 0.2u {vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor at mid-scale
@@ -32,10 +34,10 @@ CLB bs 0 20f
 
 .option method=gear reltol=1e-4
 .control
-save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
+save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop)
 tran 2n 91u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm)
+wrdata wakeup.txt v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop)
 .endc
 .end

@@ -1,5 +1,5 @@
 * bias: constant-gm core, buffered starving-gate lines, cascode gate biases and the Vcm replica
-.subckt bias VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM
+.subckt bias VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM VTOP
 * WAKE drives nothing since the wake fingers went; the port stays so that every instance keeps its pins.
 
 * enable
@@ -147,6 +147,22 @@ XMVS VFDRAIN EN VDDA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 XMVF VFDRAIN VCMTAP VCM VSSA sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.68p ps=2.68u pd=5.36u  ; two follower fingers, source on Vcm
 XMOFF21 VCMTAP ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
 
+* top-plate reference
+* The integrator-1 top plates return to VTOP in phase 1, so the bottom-plate return (up to 1.1 pC)
+* lands here and not on Vcm. A push-pull follower pair drives VTOP from gates one diode above and
+* one diode below Vcm, so VTOP comes back to Vcm within the phase without a reservoir.
+XMTS VTHIGH PGATE VDDA VDDA sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u  ; core current
+XMTD VTHIGH VTHIGH VCM VSSA sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one pull-up finger
+XMTE VTLOW VTLOW VCM VCM sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; one pull-down finger, own well
+XMTK VTLOW NBIAS VSSA VSSA sg13_lv_nmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u  ; core current
+XMTH VTDRAIN ENB VDDA VDDA sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; own switched rail, carries the pull-up surge
+* Four pull-up fingers against six pull-down fingers, because the pull-up's drain at VDDA lifts its
+* current about 1.6 times over its diode's; VTOP then sits within 2 mV of Vcm at every corner.
+XMTN VTDRAIN VTHIGH VTOP VSSA sg13_lv_nmos w=8u l=2u ng=4 as=2.04p ad=1.36p ps=14.04u pd=9.36u  ; about 0.9 uA at rest at typ
+XMTP VSSA VTLOW VTOP VTOP sg13_lv_pmos w=12u l=1u ng=6 as=2.72p ad=2.04p ps=18.72u pd=14.04u  ; own well
+XMOFF22 VTOP ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
+XMOFF23 VTHIGH ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
+
 * cascode gate diodes on the held foot
 * VCP is a sparse diode, so its gate voltage is below that of the replica input by the density
 * ratio. VCN is a dense diode in moderate inversion, whose overdrive rises with temperature as
@@ -163,4 +179,5 @@ CWBP2 VBP2 VSSA 30f  ; wire load estimate
 CWBN2 VBN2 VSSA 30f  ; wire load estimate
 CWCP VCP VSSA 30f  ; wire load estimate
 CWCN VCN VSSA 30f  ; wire load estimate
+CWTOP VTOP VSSA 30f  ; wire load estimate
 .ends bias

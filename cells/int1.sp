@@ -1,5 +1,5 @@
 * int1: first integrator, all signal charge on the positive input
-.subckt int1 VDDA VSSA TOP VCM OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB
+.subckt int1 VDDA VSSA TOP VCM VTOP OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB
 + RST RSTB ON ONB
 
 * SUM and INP, and CMP, CMN with the outputs, are joined outside, so a testbench can break both loops.
@@ -32,9 +32,9 @@ XMON OFFBOT STEP VSSA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2
 XMPP PEDBOT STEPB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; one unit only
 XMPN PEDBOT STEPB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* top plates: Vcm in phase 1, summing node in phase 2
-XMTVN TOP P1 VCM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to the Chold switch
-XMTVP TOP P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* top plates: VTOP in phase 1, summing node in phase 2
+XMTVN TOP P1 VTOP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to the Chold switch
+XMTVP TOP P1B VTOP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMTIN TOP P2 SUM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ns with 4 pF of top plates
 XMTIP TOP P2B SUM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 

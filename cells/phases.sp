@@ -13,26 +13,26 @@ XMDYP DYNB DYNPD VDDA VDDA sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p 
 XMSTBN STB CLK VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; 10 fF load
 XMSTBP STB CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* delay chain, 20 ns a stage
+* delay chain, about 20 ns a stage
 * Each stage is an RC ramp read by a small inverter and squared by a second one. The receivers
 * stay short-channel: long-channel ones kept the delays symmetric over the corners, but a whole
 * conversion at typical then stopped with "timestep too small" at a CLK rise.
 XR20 CLK RAMP20 VSSA rppd w=0.5u l=700u  ; 364k, its own substrate capacitance is most of the timing C
-XC20 RAMP20 VSSA cap_cmim w=5.3u l=5.3u  ; 42 fF, rest of the timing C
+XC20 RAMP20 VSSA cap_cmim w=6.5u l=6.5u  ; 63 fF, rest of the timing C
 XMS20N SENSE20 RAMP20 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMS20P SENSE20 RAMP20 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u  ; threshold near VDDA/2 at typical
+XMS20P SENSE20 RAMP20 VDDA VDDA sg13_lv_pmos w=0.7u l=0.2u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u  ; threshold that gives equal rise and fall delays at fast
 XMD20N DELAY20 SENSE20 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; drives the next resistor and two gates
 XMD20P DELAY20 SENSE20 VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XR40 DELAY20 RAMP40 VSSA rppd w=0.5u l=700u  ; same stage as the first
+XR40 DELAY20 RAMP40 VSSA rppd w=0.5u l=700u  ; same resistor as the first stage
 XC40 RAMP40 VSSA cap_cmim w=5.3u l=5.3u
 XMS40N SENSE40 RAMP40 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS40P SENSE40 RAMP40 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMD40N DELAY40 SENSE40 VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMD40P DELAY40 SENSE40 VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-XR60 DELAY40 RAMP60 VSSA rppd w=0.5u l=700u  ; same stage as the first
-XC60 RAMP60 VSSA cap_cmim w=5.3u l=5.3u
+XR60 DELAY40 RAMP60 VSSA rppd w=0.5u l=700u  ; same resistor as the first stage
+XC60 RAMP60 VSSA cap_cmim w=4.3u l=4.3u  ; 28 fF, so STEP keeps its place after the longer first stage
 XMS60N SENSE60 RAMP60 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMS60P SENSE60 RAMP60 VDDA VDDA sg13_lv_pmos w=0.45u l=0.2u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMD60N DELAY60 SENSE60 VSSA VSSA sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -4,7 +4,9 @@ A line is judged at the ends of the clock phases, 10 ns before each CLK edge. It
 value is the mean over the last conversion cycles of a wake, taken separately for the ends of
 phase 1 and of phase 2, so a ripple that follows the bitstream is averaged and not read as
 motion. The tolerance is 1% of the line's distance from its rail (VDDA for a PMOS gate line,
-ground otherwise)."""
+ground otherwise). The excursion of a line in a phase is its worst distance from the settled
+value at that phase's end, taken over every time point of the phase while converting, so a
+kick within the phase counts too (phase 1 is CLK high)."""
 
 from dataclasses import dataclass, field
 
@@ -26,6 +28,9 @@ class Wake:
     run: float
     at_run: dict = field(default_factory=dict)
     ripple: dict = field(default_factory=dict)
+    excursion: dict = field(default_factory=dict)
+    excursion_phase_two: dict = field(default_factory=dict)
+    phase_one_ends: np.ndarray = field(default_factory=lambda: np.zeros(0))
 
     @property
     def time(self):
@@ -103,7 +108,10 @@ def judge_wake(table, start_time, end_time, vdd, vddd, lines, pmos_lines, run, c
                              f"at least {MINIMUM_CYCLES} are needed")
         phase_ends.append(converting)
 
-    wake = Wake(start=start_time, run=run_time)
+    wake = Wake(start=start_time, run=run_time, phase_one_ends=phase_ends[1])
+    converting = (time > run_time) & (time < end_time)
+    phase_one = converting & (clock_values > vddd / 2)
+    phase_two = converting & ~(clock_values > vddd / 2)
     for name in lines:
         rail = vdd if name in pmos_lines else 0.0
         values = checked(table.column(name), name)
@@ -115,6 +123,9 @@ def judge_wake(table, start_time, end_time, vdd, vddd, lines, pmos_lines, run, c
             if index == 0:
                 at_run = float(np.interp(at_run_instant, time, values))
                 wake.at_run[name] = abs(at_run - mean) / scale
+                wake.excursion_phase_two[name] = float(np.max(np.abs(values[phase_two] - mean))) / scale
+            else:
+                wake.excursion[name] = float(np.max(np.abs(values[phase_one] - mean))) / scale
         wake.ripple[name] = worst_ripple
     return wake
 
@@ -127,3 +138,12 @@ def wakes(table, vdd, vddd, lines, pmos_lines=(), start="v(start)", run="v(xdut.
     ends = list(starts[1:]) + [float(table.time[-1])]
     return [judge_wake(table, float(begin), float(end), vdd, vddd, lines, pmos_lines, run, clock)
             for begin, end in zip(starts, ends)]
+
+
+def spread(table, minuend, subtrahend, instants):
+    """Return the spread (largest less smallest) of minuend - subtrahend at the given instants."""
+    if len(instants) == 0:
+        raise ValueError("no instants to sample")
+    difference = checked(table.column(minuend), minuend) - checked(table.column(subtrahend), subtrahend)
+    samples = np.interp(instants, table.time, difference)
+    return float(np.max(samples) - np.min(samples))

@@ -171,5 +171,65 @@ class BadRuns(unittest.TestCase):
             judged({"v(xdut.vbn1)": lambda time: np.zeros_like(time)})
 
 
+def dipped(value, windows):
+    """Settled, with a dip of the given fraction of value inside each (begin, end, fraction)."""
+    base = steady(value)
+
+    def function(time):
+        values = base(time)
+        for begin, end, fraction in windows:
+            values[window(time, begin, end)] -= fraction * value
+        return values
+    return function
+
+
+class Excursions(unittest.TestCase):
+    """CLK is high, phase 1, from 13 to 14 us; phase 2 runs from 14 to 15 us."""
+
+    def test_kick_inside_phase_one(self):
+        wakes = judged({"v(xdut.vcm)": dipped(VCM, [(13.1e-6, 13.5e-6, 0.03)])})
+        self.assertAlmostEqual(wakes[0].excursion["v(xdut.vcm)"], 0.03, delta=1e-4)
+        self.assertLess(wakes[0].excursion_phase_two["v(xdut.vcm)"], 1e-6)
+        self.assertLess(wakes[0].ripple["v(xdut.vcm)"], 1e-6)
+        self.assertLess(wakes[1].excursion["v(xdut.vcm)"], 1e-6)
+
+    def test_kick_inside_phase_two(self):
+        wakes = judged({"v(xdut.vcm)": dipped(VCM, [(14.1e-6, 14.5e-6, 0.03)])})
+        self.assertLess(wakes[0].excursion["v(xdut.vcm)"], 1e-6)
+        self.assertAlmostEqual(wakes[0].excursion_phase_two["v(xdut.vcm)"], 0.03, delta=1e-4)
+
+    def test_worst_kick_in_either_order(self):
+        for first, second in ((0.01, 0.03), (0.03, 0.01)):
+            kicks = [(13.1e-6, 13.5e-6, first), (21.1e-6, 21.5e-6, second)]
+            wakes = judged({"v(xdut.vcm)": dipped(VCM, kicks)})
+            self.assertAlmostEqual(wakes[0].excursion["v(xdut.vcm)"], 0.03, delta=1e-4)
+
+
+class Spread(unittest.TestCase):
+
+    def lines(self):
+        def top(time):
+            values = steady(VCM)(time)
+            cycle = np.floor((time - 1e-6) / PERIOD)
+            return values + np.where(np.mod(cycle, 2) == 0, 0.5e-3, -0.5e-3)
+        return {"v(xdut.vcm)": steady(VCM), "v(xdut.vtop)": top}
+
+    def test_known_spread(self):
+        lines = self.lines()
+        wakes = judged(lines)
+        value = settle.spread(table(lines), "v(xdut.vtop)", "v(xdut.vcm)", wakes[0].phase_one_ends)
+        self.assertAlmostEqual(value, 1e-3, delta=1e-6)
+
+    def test_missing_line(self):
+        lines = self.lines()
+        wakes = judged(lines)
+        with self.assertRaisesRegex(ValueError, "no column"):
+            settle.spread(table(lines), "v(xdut.vbn1)", "v(xdut.vcm)", wakes[0].phase_one_ends)
+
+    def test_no_instants(self):
+        with self.assertRaisesRegex(ValueError, "no instants"):
+            settle.spread(table(self.lines()), "v(xdut.vtop)", "v(xdut.vcm)", [])
+
+
 if __name__ == "__main__":
     unittest.main()
