@@ -36,8 +36,8 @@ CWBIT bit 0 10f
 
 * switch gates in int1 and int2, at 10 fF/um2 of gate area and 0.4 fF/um of width,
 * plus the top level's wire estimates
-CLP1 p1 0 40f
-CLP1B p1b 0 49f
+CLP1 p1 0 47f
+CLP1B p1b 0 63f
 CLP2 p2 0 37f
 CLP2B p2b 0 44f
 CLSTEP step 0 15f

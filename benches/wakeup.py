@@ -12,6 +12,7 @@ from flocdc import settle, waveform  # noqa: E402
 
 VCM = "v(xdut.vcm)"
 VTOP = "v(xdut.vtop)"
+TOP_PLATES = "v(cx)"
 LINES = ["v(xdut.vbp1)", "v(xdut.vbn1)", "v(xdut.vbp2)", "v(xdut.vbn2)", "v(xdut.vcp)", "v(xdut.vcn)", VCM, VTOP]
 PMOS_LINES = ["v(xdut.vbp1)", "v(xdut.vbp2)"]
 WAKES = 2
@@ -39,8 +40,10 @@ def main():
             print(f"wake{number}_{label(name)}_ripple_pct = {wake.ripple[name] * 100:.3f}")
         print(f"wake{number}_vcm_phase1_pct = {wake.excursion[VCM] * 100:.3f}")
         print(f"wake{number}_vcm_phase2_pct = {wake.excursion_phase_two[VCM] * 100:.3f}")
-        residue = settle.spread(table, VTOP, VCM, wake.phase_one_ends)
-        print(f"wake{number}_vtop_residue_mv = {residue * 1e3:.4f}")
+        # Chold samples Vcm as the top plates leave VTOP, so what the top plates are off Vcm
+        # at the ends of phase 1, beyond a constant, becomes charge.
+        residue = settle.spread(table, TOP_PLATES, VCM, wake.phase_one_ends)
+        print(f"wake{number}_top_residue_mv = {residue * 1e3:.4f}")
         failures += [f"wake {number}: {failure}" for failure in wake.failures()]
 
     # Vcm at every time point of phase 1 while converting, bottom-plate returns included

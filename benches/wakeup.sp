@@ -34,10 +34,10 @@ CLB bs 0 20f
 
 .option method=gear reltol=1e-4
 .control
-save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop)
+save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop) v(cx)
 tran 2n 91u 0 20n
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop)
+wrdata wakeup.txt v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop) v(cx)
 .endc
 .end

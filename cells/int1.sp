@@ -33,13 +33,15 @@ XMPP PEDBOT STEPB VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 XMPN PEDBOT STEPB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * top plates: VTOP in phase 1, summing node in phase 2
-XMTVN TOP P1 VTOP VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matched to the Chold switch
-XMTVP TOP P1B VTOP VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Three times the Chold switch, because at slow both devices are weak near Vcm and the whole
+* return charge must pass through it to VTOP. Their charge injection then differs by a constant.
+XMTVN TOP P1 VTOP VSSA sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMTVP TOP P1B VTOP VDDA sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 XMTIN TOP P2 SUM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 20 ns with 4 pF of top plates
 XMTIP TOP P2B SUM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * negative input holds Vcm from the instant the top plates leave it
-* Its switch opens on the same P1 edge and matches the top-plate switch, so their charge injection cancels.
+* Its switch opens on the same P1 edge as the top-plate switch.
 XMHN INN P1 VCM VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMHP INN P1B VCM VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCHOLD INN VSSA cap_cmim w=52.9u l=52.9u  ; 4.2 pF, at least the top-plate capacitance for its kT/C

@@ -1,0 +1,22 @@
+# Vcm pushed up by the integrator outputs during the wake
+
+During the wake the integrators are held in reset with SUM and INN on Vcm, and OTA1's output
+common mode climbs from about 0.30 V to 0.60 V between 5 and 9.5 us at typical. Cint1 turns that
+into up to 1.8 uA pushed into Vcm through the reset switch (0.7 uA when RUN rises), and
+integrator 2 adds up to 0.3 uA. Vcm's own output resistance is about 15 kohm (the replica's
+60 uS), so Vcm stood 27 mV high at 7 us and 12 mV (2.7%) high when RUN rose after the 6 us wake.
+The bias alone settles Vcm within 4 us of START at typical and fast and within 6 us at slow.
+
+Before the top plates had their own reference, the sensor excitation, which keeps running
+during the wake while the top plates sit in phase 1, kicked Vcm by about 1.4 pC on every edge
+as well. VTOP now takes those kicks, and Vcm when RUN rises went from 4.79% to 2.66% off (6 us
+wake) and from 1.66% to 1.42% (8 us wake) at typical.
+
+Tried: a flipped-follower sink on Vcm (an NMOS follower from VCMTAP with its drain on a
+replica finger, driving a shunt NMOS, with and without a level shift to the shunt's gate). The
+shunt's gate must sit above Vcm plus a saturation voltage, so the shunt is either too weak to
+sink (11 mV for 1 uA at typical) or pulls Vcm 15 to 30 mV below the replica's own level. It was
+not kept.
+
+Still open: Vcm needs a sink with loop gain (about 3 kohm or less against a 1 uA load), or OTA1's
+output common mode must settle within the first few microseconds of the wake.
