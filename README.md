@@ -33,8 +33,9 @@ where S is the sum of the running sums of the 128 comparator bits. The nominal c
                                                         EN, RUN, RSTI, DYNPD <--'   CODE[11:0], DONE, BS
 ```
 
-Integrator 1 takes all the signal charge on its positive input. Its negative input holds Vcm on
-Chold, sampled at the instant the top plates leave Vcm. All bottom plates and the sensor
+Integrator 1 takes all the signal charge on its positive input. Its top plates return to VTOP, a
+reference of their own that settles to Vcm, and its negative input holds Vcm on Chold, sampled at
+the instant the top plates leave VTOP. All bottom plates and the sensor
 excitation step together 60 ns into phase 2, once the bit is known. OTA1 is on in phase 2 and
 OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both on.
 
@@ -44,7 +45,7 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 | `int1` | `cells/int1.sp` | OTA1, Cint1, Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
 | `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset |
 | `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
-| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a follower that sources the bottom-plate return |
+| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a pull-up follower, top-plate reference VTOP |
 | `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from the gated clock |
 | `flocdc` | `cells/flocdc.sp` | the top level, with the controller in Icarus through d_cosim, sg13g2_stdcell buffers and the clock gate (CLK or RSTI, on VDDD) |
 | `flocdc_ctrl` | `rtl/flocdc_ctrl.sv` | reset, 3 wake cycles, 128 conversion cycles, two accumulators, code |

@@ -10,7 +10,8 @@ The bias alone settles Vcm within 4 us of START at typical and fast and within 6
 Before the top plates had their own reference, the sensor excitation, which keeps running
 during the wake while the top plates sit in phase 1, kicked Vcm by about 1.4 pC on every edge
 as well. VTOP now takes those kicks, and Vcm when RUN rises went from 4.79% to 2.66% off (6 us
-wake) and from 1.66% to 1.42% (8 us wake) at typical.
+wake) and from 1.66% to 1.39% (8 us wake) at typical. At slow it is 1.20% and 1.63% off, at fast
+2.29% and 1.00%.
 
 Tried: a flipped-follower sink on Vcm (an NMOS follower from VCMTAP with its drain on a
 replica finger, driving a shunt NMOS, with and without a level shift to the shunt's gate). The
