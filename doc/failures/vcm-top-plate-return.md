@@ -31,7 +31,7 @@ Three traps on the way:
   at slow down to about 0.2 mV in a 16 us run. A reservoir on VTOP (2 or 4 pF) made it worse,
   and so did moving the Chold switch onto VTOP (both tried with the narrow switch).
 
-The reference costs 10 devices and about 1.0 uA at typical (the bias alone draws 6.9 uA
+The reference costs nine MOSFETs and about 1.0 uA at typical (the bias alone draws 6.9 uA
 instead of 5.9 uA at its operating point).
 
 On the wakeup bench the top plates sit 0.81 mV (typical) and 1.97 mV (fast) above Vcm at the
