@@ -16,8 +16,10 @@ wake) and from 1.66% to 1.39% (8 us wake) at typical. At slow it is 1.20% and 1.
 Tried: a flipped-follower sink on Vcm (an NMOS follower from VCMTAP with its drain on a
 replica finger, driving a shunt NMOS, with and without a level shift to the shunt's gate). The
 shunt's gate must sit above Vcm plus a saturation voltage, so the shunt is either too weak to
-sink (11 mV for 1 uA at typical) or pulls Vcm 15 to 30 mV below the replica's own level. It was
-not kept.
+sink (11 mV for 1 uA at typical) or pulls Vcm 10 to 30 mV below the replica's own level. A
+one-sided clamp, a differential pair comparing Vcm with VCMCOPY that drives a shunt NMOS, fared no
+better: it fought the Vcm pull-up, whose gate also hangs on VCMCOPY, pulled Vcm 21 mV low at
+typical and still moved 2 to 8 mV for 1 uA. Neither was kept.
 
 Still open: Vcm needs a sink with loop gain (about 3 kohm or less against a 1 uA load), or OTA1's
 output common mode must settle within the first few microseconds of the wake.
