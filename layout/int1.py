@@ -71,8 +71,8 @@ SWITCHES = [
     ("MON", "nmos", 1, 0.13, 1, "OFFBOT", "STEP", "VSSA"),
     ("MPP", "pmos", 0.5, 0.13, 1, "PEDBOT", "STEPB", "VDDA"),
     ("MPN", "nmos", 0.3, 0.13, 1, "PEDBOT", "STEPB", "VSSA"),
-    ("MTVN", "nmos", 2, 0.13, 1, "TOP", "P1", "VCM"),
-    ("MTVP", "pmos", 4, 0.13, 1, "TOP", "P1B", "VCM"),
+    ("MTVN", "nmos", 6, 0.13, 1, "TOP", "P1", "VTOP"),
+    ("MTVP", "pmos", 12, 0.13, 1, "TOP", "P1B", "VTOP"),
     ("MTIN", "nmos", 2, 0.13, 1, "TOP", "P2", "SUM"),
     ("MTIP", "pmos", 4, 0.13, 1, "TOP", "P2B", "SUM"),
     ("MHN", "nmos", 2, 0.13, 1, "INN", "P1", "VCM"),
@@ -104,14 +104,14 @@ UNIT_ARRAY = [
 UNIT_NETS = {"R": "REFBOT", "O": "OFFBOT", "P": "PEDBOT"}
 UNIT_SIDE = 9.95
 
-PORTS = ("VDDA VSSA TOP VCM OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B STEP STEPB "
+PORTS = ("VDDA VSSA TOP VCM VTOP OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2 P2B STEP STEPB "
          "REFDN REFDNB RST RSTB ON ONB").split()
 
 # channel tracks from the ground rail upwards; unlisted nets go last
 TRACK_ORDER = [
     "STEP", "STEPB", "REFDN", "REFDNB", "P1", "P1B", "P2", "P2B", "RST", "RSTB", "ON", "ONB",
     "REFBOT", "OFFBOT", "PEDBOT", "SHIELD",
-    "VBN", "VBP", "VCN", "GN", "CR", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "VCM",
+    "VBN", "VBP", "VCN", "GN", "CR", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "VCM", "VTOP",
     "SHIELD", "TOP", "SHIELD", "SUM", "SHIELD", "INN", "SHIELD", "INP", "SHIELD",
     "GPA", "SHIELD", "GPB", "SHIELD", "OUTN", "SHIELD", "OUTP", "SHIELD",
     "VGATE", "VCASP", "SN", "SNA", "SNB", "SP", "SPA", "SPB",
