@@ -50,7 +50,9 @@ CL0 code0 0 20f
 .control
 set num_threads=1
 save v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
-tran 2n 272u 0 20n
+* Steps stay under 5 ns. With 20 ns steps through the quiet half-cycles, whole conversions stopped
+* at a later clock edge on a solution that ngspice found to be NaN ('timestep too small').
+tran 2n 272u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
