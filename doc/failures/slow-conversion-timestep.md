@@ -1,18 +1,41 @@
-# Slow whole conversion stops with "timestep too small"
+# Whole conversions stop with "timestep too small"
 
-With the leaner phase generator, the Vcm follower in the bias and the clock gated on VDDD, the
-1.0 pF conversion at slow stops with "timestep too small" at 135 us, at a CLK rise; ngspice names
-node clk. The typical and fast conversions run to the end (convert3 on commit 1d48968).
+Whole conversions stopped now and then with "timestep too small", always within 50 ns after a
+CLK rising edge and after a stretch of 20 ns steps through the quiet half-cycle. The 1.0 pF
+conversion at slow stopped at 135 us, the DYN_PD-low conversion of the current bench at typical
+at 175 us, and every typical conversion of the first split-gate cut between 79 and 165 us.
 
-What was tried, each a whole convert3 run at slow:
+## What was seen
+
+With `set ngdebug`, ngspice reports that the solution at node clk is NaN. clk is merely the
+first node after the supplies in ngspice's node list: a NaN anywhere in the matrix solution
+spreads to every node, and ngspice names the first. Every step size down to 2.5e-20 s fails
+again, so the NaN does not come from a step that is too long. Where the stop falls moves with
+any change, even one far from the clock, so a single run that passes proves little.
+
+Runs of the 1.0 pF conversion at slow (each a whole deck of commit 38e3cce):
 
 | change | result |
 | --- | --- |
-| first delay stage of the phase generator at 82 fF (longer non-overlap) | stops at 233 us (and at 243 us at typ, 213 us at fast) |
-| none (42 fF first stage) | stops at 135 us |
-| gated clock fed from the buffered pin (CLKI) instead of the pin | stops at 131 us |
-| 20 fF wire load on CLK and CLKA (with the split-gate OTA cut) | stops at typ at 165 us |
+| none | stops at 135 us |
+| `itl4=40` | stops at 135 us, on the same points |
+| `reltol=1e-5` | stops at the initial timepoint |
+| `method=trap` | stops at 73.05 us |
+| `reltol=1e-3` | stops at 119.05 us |
+| KLU instead of Sparse | the operating point fails |
+| 0.5 pF on CLK | runs to the end (code 606) |
+| 5 ns clock edges | runs to the end (code 605) |
+| steps capped at 5 ns | runs to the end (code 606) |
 
-Cause: not found. The stops move with every change, always at a clock edge, so the likely cause is
-a node that only a gate and a fast edge define at that edge. Solver options stay as they are until
-a whole conversion at every corner matches a run at reltol=1e-5 within 1 LSB.
+The 0.5 pF on CLK then stopped the typical DYN_PD-high conversion at 63 us, and with it a typical
+run at `reltol=1e-5` stopped at 107 us. A clock made by two standard-cell buffers from a sine,
+which has no breakpoints at all, stopped at 91 us with the same NaN, so the breakpoints of the
+pulse source are not the cause. `set xtrtol=7` (ngspice lowers trtol to 1 when XSPICE devices are
+present) stopped at 69 us.
+
+## Fix
+
+The conversion deck caps the step at 5 ns (`tran 2n 272u 0 5n`). The quiet half-cycles then take
+about 20% more points. The cause inside ngspice is not found; the stops are most likely a badly
+conditioned solve after long steps, since every run with long quiet steps could stop and every
+stop followed one.
