@@ -35,7 +35,8 @@ CLB bs 0 20f
 .option method=gear reltol=1e-4
 .control
 save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop) v(cx)
-tran 2n 91u 0 20n
+* Steps stay under 5 ns, as in the conversion deck.
+tran 2n 91u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup.txt v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop) v(cx)
