@@ -6,8 +6,10 @@
 .model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
 
 * supplies
-VDDA vdda 0 {vdd}
-VDDD vddd 0 {vddd}
+* They ramp up from zero, because at slow the whole circuit finds no operating point with them at
+* full level from the start.
+VDDA vdda 0 pwl(0 0 0.2u {vdd})
+VDDD vddd 0 pwl(0 0 0.2u {vddd})
 
 * clock and controls through their source impedances
 VCLK clks 0 pulse(0 {vddd} 1u 2n 2n 998n 2u)
@@ -16,7 +18,7 @@ VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
 RRST rsts rst_n 1k
 VSTART starts 0 pwl(0 0 2.3u 0 2.302u {vddd} 4.3u {vddd} 4.302u 0)
 RSTART starts start 1k
-VDYN dyns 0 {dynpd*vddd}
+VDYN dyns 0 pwl(0 0 0.2u {dynpd*vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor between the excitation and CX
