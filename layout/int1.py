@@ -44,7 +44,7 @@ OTA1 = [
 # OTA1 resistors: name, first end, second end, l (um), segments in series
 OTA1_RESISTORS = [
     ("R1", "VDDA", "TAP", 120, 5),
-    ("R2", "TAP", "FOOT", 290, 12),
+    ("R2", "TAP", "FOOT", 290, 10),
 ]
 
 # OTA1 capacitors: name, top plate, bottom plate, side (um)
