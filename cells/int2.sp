@@ -85,18 +85,13 @@ XMRNP SUMN RSTB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMRON OUTP RST OUTN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMROP OUTP RSTB OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* common-mode bleed of the summing nodes to Vcm
-* Outside reset nothing else gives the summing nodes a DC level, so their common mode followed
-* the outputs through Cint2 and the input pair took over most of the CMFB. Each node gets about
-* 3 MOhm of long NMOS channel to Vcm, with the gate held at VDDA so that no edge couples in.
-XMLP1 SUMP VDDA LP1 VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLP2 LP1 VDDA LP2 VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLP3 LP2 VDDA LP3 VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLP4 LP3 VDDA VCM VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLN1 SUMN VDDA LN1 VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLN2 LN1 VDDA LN2 VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLN3 LN2 VDDA LN3 VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XMLN4 LN3 VDDA VCM VSSA sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* summing-node bleed to Vcm
+* Outside reset the summing nodes had no DC level, so their common mode followed the outputs
+* through Cint2 and the input pair took over most of the CMFB. 2.5 MOhm a side sets it to Vcm
+* and leaks only the OTA's input error. A long NMOS held on from VDDA drew about 1 nA of gate
+* current per square micron at fast, so the bleed is rhigh.
+XRBP SUMP VCM VSSA rhigh w=0.5u l=845u
+XRBN SUMN VCM VSSA rhigh w=0.5u l=845u
 
 * wire estimates
 CWOUTP OUTP VSSA 20f
