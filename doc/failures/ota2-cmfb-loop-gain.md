@@ -81,6 +81,11 @@ before). Read at 50 Hz on a copy of the bench, the slow corner gives 58.18 dB wi
 bleed, so the OTA's gain is unchanged and the difference is the 200 Hz point. Power-down at fast
 stays at 70.3 nA.
 
+Vcm now reaches the summing nodes as well. Its excursion in the phase-1 bottom-plate return (up
+to 189 mV at fast, for about 0.75 us) drives some tens of fC into each summing node a cycle. That
+charge is common-mode, and only the mismatch of the two bleeds turns part of it differential.
+No run here shows its effect on a code.
+
 ## What was tried
 
 - Longer starving devices (4 and 8 um, driven from the bias lines) raised the loop gain to 21 and
