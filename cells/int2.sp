@@ -85,6 +85,14 @@ XMRNP SUMN RSTB VCM VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMRON OUTP RST OUTN VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMROP OUTP RSTB OUTN VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* summing-node bleed to Vcm
+* Outside reset the summing nodes had no DC level, so their common mode followed the outputs
+* through Cint2 and the input pair took over most of the CMFB. 2.5 MOhm a side sets it to Vcm
+* and leaks only the OTA's input error. A long NMOS held on from VDDA drew about 1 nA of gate
+* current per square micron at fast, so the bleed is rhigh.
+XRBP SUMP VCM VSSA rhigh w=0.5u l=845u
+XRBN SUMN VCM VSSA rhigh w=0.5u l=845u
+
 * wire estimates
 CWOUTP OUTP VSSA 20f
 CWOUTN OUTN VSSA 20f
