@@ -26,7 +26,7 @@ layout-picture: build/gds/int1.gds
 	$(PYTHON_EXE) layout/int1_png.py $< doc/int1-layout.png
 
 # three-point conversion at one corner, its three conversions at once
-convert3: rtl
+convert3: rtl layout
 	signoff sim signoff/flocdc.toml convert3 --corner $(CORNER)
 
 unit:
@@ -37,11 +37,11 @@ test: rtl unit layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/flocdc.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
-crossings: rtl
+crossings: rtl layout
 	$(PYTHON) crossings/run.py
 
 clean:

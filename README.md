@@ -41,9 +41,9 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 | block | file | contents |
 | --- | --- | --- |
-| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA, linear-MOS CMFB on a starved foot, starving-gate drivers |
-| `int1` | `cells/int1.sp` | OTA1, Cint1, Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
-| `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset |
+| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers |
+| `int1` | `cells/int1.sp`, drawn by `layout/int1.py` | OTA1, Cint1 (four units), Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
+| `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset, a 2.5 Mohm rhigh bleed from each summing node to Vcm |
 | `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
 | `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a pull-up follower, top-plate reference VTOP |
 | `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from the gated clock |
