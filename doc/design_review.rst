@@ -127,49 +127,57 @@ cases A1 to A4. The table keeps the same columns.
        0.656 V with the PMOS stack in triode.
      - serious
      - Split PMOS gates on coupling capacitors, refreshed in reset, with each OTA making its own
-       PMOS gate and cascode levels. A first cut of this raised the gain to 53 / 56 / 46 dB but
-       did not land (see the failure note on the split-gate cut).
-     - A gain bench over +-80 mV per output at every corner, with rows at 70 dB
-     - not yet
+       PMOS gate and cascode levels. The stack stays in saturation at every corner, but a plain
+       cascode peaks near 54 dB, so the 70 dB rows are still missed (53.5 / 56.7 / 46.4 dB for
+       OTA1) and listed.
+     - ``gain`` (rows ota1_gain, ota2_gain)
+     - yes
    * - 12
      - Only OUTN is fed back, so OUTP follows the common-mode loop (0.39 to 0.84 V in the whole
        circuit) and common-mode kicks reach U1 = OUTP - OUTN.
      - serious
      - Feedback on both outputs, or U1 read single-ended against a held reference. The split-gate
-       cut kept the asymmetric integrator and missed a 2 mV budget by 23 mV at typical.
-     - A bench that compares the sampled U1 with the charge over Cint1 at fast
-     - not yet
+       cut kept the asymmetric integrator and missed a 2 mV budget by 23 mV at typical. The
+       landed cells still do: the drift bench reads a U1 tracking error of 5.7 / 19.1 / 15.0 mV
+       (typ / slow / fast) after the proportional part is fitted out. Listed.
+     - ``drift`` (figures only, no row yet)
+     - yes
    * - 13
      - The CMFB foot (gate on the starving line) carries about 90% of the NMOS current at 7 to
        11 mV, a switch in series with the OTA's current path.
      - serious
-     - A triode pair in series under the starving NMOS, cut off with it. Tried in the split-gate
-       cut, where it spreads the output common mode by 49 mV sigma.
+     - A triode pair in series under the starving NMOS, cut off with it. Each OTA derives its
+       NMOS starving gate from a copy of its own starving PMOS, so the common mode no longer rests
+       on the small line references in the bias (sigma 14.4 / 12.6 / 15.5 mV over 30 seeds).
      - ``mismatch`` (row ota1_output_cm); ``stability``
-     - not yet
+     - yes
    * - 14
      - OTA2's common-mode loop gain is 0.13 dB in its integrating network, and its margin row
        passed only because cases without a 0 dB crossing were dropped.
      - serious
      - A real common-mode loop, and a stability bench in which a case without a crossing or
-       under 30 dB of loop gain fails its group.
-     - ``stability``
-     - not yet
+       under 30 dB of loop gain fails its group. A 2.5 Mohm rhigh bleed from each summing node of
+       integrator 2 to Vcm defines their common mode outside reset (56 to 70 dB of DC loop gain),
+       though the loop still has only about 11 dB at 10 kHz.
+     - ``stability`` (row ota2_cmfb_phase_margin)
+     - yes
    * - 15
      - The stability bench re-types integrator 1 with a 3.5 pF dummy (the cell has 0.5 pF), so
        its margins are not the design's and the extracted core cannot reach it.
      - serious
-     - The bench instantiates int1 and int2 and breaks the loops at their ports.
+     - The bench instantiates int1 and int2 and breaks the loops at their ports, and int1 is
+       simulated from its extracted layout.
      - ``stability`` with cell int1 (configuration int1)
-     - not yet
+     - yes
    * - 16
      - Wake-up with START 10 ns before the sampling edge at slow read 9.0 us with Vcm 5.3% off
        when RUN rose, and at fast Vcm stepped 4.5 mV with each bit against a 4.1 mV band.
      - serious
      - Two wakes, START 10 ns before and 1 ns after the edge. Every bias line and Vcm must be
        within 1% of the mean over the bit ripple when RUN rises and at every phase end. A Vcm
-       follower sources the bottom-plate return. The 6 us wake still misses (integrator outputs
-       rising through the wake pull Vcm up by 1.3 to 1.8%).
+       follower sources the bottom-plate return, and the top plates return to a reference of
+       their own (VTOP). The 6 us wake still misses (OTA1's output common mode climbs through the
+       wake and pulls Vcm up by 1.2 to 2.7%).
      - ``wakeup`` (row wake_up)
      - yes
    * - 17
@@ -198,7 +206,8 @@ cases A1 to A4. The table keeps the same columns.
        0.414 V and a replica that could source only its own 2 uA.
      - serious
      - The Vcm follower sources the bottom-plate return; the fast conversions run to the end.
-       The 1.0 pF conversion at slow now stops instead (at 135 us), cause not found.
+       The later stops (slow at 135 us, the DYN_PD-low run at 175 us) ended once the conversion
+       deck capped its steps at 5 ns (see the failure note on the whole-conversion stops).
      - ``convert3`` at every corner
      - yes
    * - A1
@@ -206,15 +215,17 @@ cases A1 to A4. The table keeps the same columns.
        cycle for 3 mV of offset) until the loop overloads.
      - serious
      - The gate levels are refreshed only in reset, where both inputs are tied to Vcm, and held
-       through the conversion. A bench with a 10 mV offset on OTA1 prints the summing-node drift.
-     - A drift bench over 128 cycles
-     - not yet
+       through the conversion. With a 10 mV offset on OTA1 the summing node drifts 0.058 / 0.025 /
+       0.44 mV over the conversion; at fast the PMOS gates' own gate current sets the drift, so a
+       refresh every cycle is still needed there (listed).
+     - ``drift`` (row sum_drift)
+     - yes
    * - A2
      - With DYN_PD low a refresh in phase 1 would clamp a live OTA, and skipping it leaves the
        gate levels to leak for 256 us.
      - serious
-     - The split-gate refresh goes in reset, where it works with the OTAs on (not landed with
-       the split gates). The current bench decodes both conversions and compares them.
+     - The split-gate refresh goes in reset, where it works with the OTAs on. The current bench
+       decodes both conversions and compares them; they still differ by 34 LSB, cause not found.
      - ``current`` (row dynpd_code_delta)
      - yes
    * - A3
