@@ -67,45 +67,46 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), simulated in ngspice 45 with the
-kit's models on 2026-12-23 with the cells of commit 1d48968. Every figure comes from the `.ci/run` of
-that commit on a clean clone (convert3 gave the same codes through `signoff sim` before it). The model rows have no figures yet.
+Every figure below comes from the `.ci/run` of commit 3aebe94 on a clean clone, simulated in
+ngspice 45 with the kit's models on 2026-12-23. Integrator 1 is simulated from its extracted
+layout (DRC clean, LVS match); every other block from its schematic. The model rows have no
+figures yet.
 
 | row (limit) | typ | slow | fast | run |
 | --- | --- | --- | --- | --- |
-| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 802 / 1822 / 2842 | stopped | 1109 / 2237 / 3364 | convert3 |
-| midpoint error (at most 4 LSB) | 0 LSB | not measured: the 1.0 pF run stops with "timestep too small" at 135 us | 0.5 LSB | convert3 |
-| span error, typical (at most 3 %) | 0.391 % | | | convert3 |
-| span error (at most 15 %) | 0.391 % | not measured | 10.107 % | convert3 |
-| OTA1 phase margin (at least 60 deg) | 77.5 deg (worst of three) | | | stability |
-| OTA1 CMFB phase margin (at least 45 deg) | 91.2 deg (worst) | | | stability |
-| OTA2 phase margin (at least 60 deg) | 75.1 deg (worst) | | | stability |
-| OTA2 CMFB phase margin (at least 45 deg) | 92.7 deg (worst) | | | stability |
+| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 902 / 1924 / 2944 | 607 / 1533 / 2460 | 1254 / 2385 / 3515 | convert3 |
+| midpoint error (at most 4 LSB) | 1 LSB | 0.5 LSB | 0.5 LSB | convert3 |
+| span error, typical (at most 3 %) | 0.293 % | | | convert3 |
+| span error (at most 15 %) | 0.293 % | 9.521 % | 10.4 % | convert3 |
+| OTA1 phase margin (at least 60 deg) | 71.7 deg (worst of three) | | | stability |
+| OTA1 CMFB phase margin (at least 45 deg) | 75.6 deg (worst) | | | stability |
+| OTA2 phase margin (at least 60 deg) | 66.7 deg (worst) | | | stability |
+| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) | | | stability |
 | bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) | | | startup |
-| wake-up (at most 10 us) | no figure: Vcm 1.39 % off when RUN rises after the 6 us wake | 1.79 % off | 1.27 % off | wakeup |
-| power-down current (at most 100 nA, fast) | | | 47.0 nA | powerdown |
-| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | -1.76 mV (the figure signoff reports) | | | mismatch |
-| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 22.5 mV | | | mismatch |
-| supply current over a whole conversion (at most 16 uA) | not measured: the DYN_PD-low conversion stops with "timestep too small" at 175 us (12.64 uA in the run of 5c6eadc) | | | current |
-| current with in-cycle power-down over without (at most 0.88) | not measured (0.719 in the run of 5c6eadc) | | | current |
-| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | not measured (1822 / 1888, 66 LSB in the run of 5c6eadc) | | | current |
+| wake-up (at most 10 us) | no figure: VTOP 2.94 % off when RUN rises after the second wake | no figure | no figure | wakeup |
+| power-down current (at most 100 nA, fast) | | | 68.2 nA | powerdown |
+| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.82 mV (worst) | | | mismatch |
+| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 17.1 mV (worst) | | | mismatch |
+| supply current over a whole conversion (at most 16 uA) | 15.858 uA | | | current |
+| current with in-cycle power-down over without (at most 0.88) | 0.7371 | | | current |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 39 LSB (1924 / 1885) | | | current |
+| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 40.9, OTA2 54.2 dB | no figure (no operating point) | OTA1 46.3, OTA2 48.3 dB | gain |
+| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | no figure (stopped at 13 us) | no figure (no operating point) | 0.24 mV | drift |
 | comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 17.6 ns (worst, at slow) | | | comparator |
 | comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
-| non-overlap of P1 and P2 (project row, at least 20 ns) | 19.84 ns | 23.17 ns | 15.63 ns | phases |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 21.6 ns (worst, at fast) | | | phases |
 | OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
 
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
 decoder's code equals the controller's CODE in every conversion above. Every row that is missed
 or not measured stands in `signoff/pending` with its reason, together with the parts not built
-yet (the split-gate OTAs, the model, the controller's bench and flow, the drawn core and the
-planted faults).
+yet (the model, the controller's bench and flow, the datasheet and two planted faults). The
+planted layout fault (a swapped OTA1 input in the layout script) is caught by LVS, and the
+planted circuit fault (the phase generator's first timing capacitor at the third stage's size)
+by the phases bench at fast.
 
-In that run a conversion took 878 to 917 s of CPU (about 15 CPU-minutes) while other benches
-shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine.
-`.ci/run` on a clean clone of commit 1d48968 took about 24 minutes of wall time on 8 cores. It
-ended SIGNOFF FAIL, because the current bench's stop left two rows unmeasured that were not yet
-on the pending list. With them added (commit 6b8e315), `.ci/run` on a clean clone with an empty
-HOME took 1771 s of wall time and ended SIGNOFF OPEN for both configurations.
+In that run a conversion took 1,450 to 1,630 s of CPU (24 to 27 CPU-minutes) while the other
+benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine.
 
 ## Running it
 
