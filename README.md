@@ -107,6 +107,12 @@ by the phases bench at fast.
 
 In that run a conversion took 1,450 to 1,630 s of CPU (24 to 27 CPU-minutes) while the other
 benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine.
+That `.ci/run`, on a clean clone of commit 3aebe94 with an empty HOME, took 48 minutes of wall
+time on 8 cores (the flocdc checks 2,654 s of it). flocdc ended SIGNOFF OPEN. int1 ended SIGNOFF
+FAIL, because the pending row of its phase-margin row had been taken out although signoff counts
+that row as met on the schematic only while the stability bench holds undrawn blocks; commit
+b4dd321 puts the row back, and `signoff run signoff/int1.toml` on a clean clone of it ended
+SIGNOFF OPEN. The whole `.ci/run` was not repeated on that commit.
 
 ## Running it
 
