@@ -109,9 +109,10 @@ def judge_wake(table, start_time, end_time, vdd, vddd, lines, pmos_lines, run, c
         phase_ends.append(converting)
 
     wake = Wake(start=start_time, run=run_time, phase_one_ends=phase_ends[1])
-    converting = (time > run_time) & (time < end_time)
-    phase_one = converting & (clock_values > vddd / 2)
-    phase_two = converting & ~(clock_values > vddd / 2)
+    while_converting = (time > run_time) & (time < end_time)
+    clock_high = clock_values > vddd / 2
+    phase_one = while_converting & clock_high
+    phase_two = while_converting & ~clock_high
     for name in lines:
         rail = vdd if name in pmos_lines else 0.0
         values = checked(table.column(name), name)
