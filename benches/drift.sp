@@ -1,7 +1,8 @@
 * flocdc drift: summing-node drift and U1 tracking of integrator 1 over a conversion with a 10 mV OTA1 offset
 .option method=gear reltol=1e-4
 
-vdda vdda 0 {vdd}
+* The supply ramps up from zero, because at slow no operating point is found at full level.
+vdda vdda 0 pwl(0 0 0.2u {vdd})
 
 * controller outputs through their source impedance
 * Enable at 0.3 us, three wake cycles in reset, then 128 conversion cycles with in-cycle
@@ -46,7 +47,9 @@ cwcx cx 0 60f
 
 .control
 save v(sum1) v(xint1.inn) v(u1p) v(u1n)
-tran 2n 263.1u 0 20n
+* Steps stay under 5 ns, as in the conversion deck. With 20 ns steps the typical run stopped at
+* 13 us with 'timestep too small'.
+tran 2n 263.1u 0 5n
 
 * samples at the end of every conversion phase 2, where Cs2 and the comparator hold take U1
 let n = 128
