@@ -1,7 +1,7 @@
 * flocdc gain: DC gain of OTA1 and OTA2 against output level in their integrator networks
 .option method=gear reltol=1e-4 gshunt=1e-11
-* At slow one level found no operating point, since the bias stopped on the way there, so every
-* node gets 1e-11 S to ground as in the mismatch bench. It reads the gain about 0.03 dB low at typ.
+* Every node gets 1e-11 S to ground, as in the mismatch bench, because at slow one OTA1 level found
+* no operating point by any stepping. The gain then reads 0.02 to 0.05 dB low at typ.
 
 vdda vdda 0 {vdd}
 xbias vdda 0 vdda 0 vbp1 vbn1 vbp2 vbn2 vcp vcn vcm vtop bias
