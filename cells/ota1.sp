@@ -39,16 +39,19 @@ XMRA CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMRB CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PMOS gate and cascode levels
-* Two sinks on VBN pull about 0.2 uA each through rhigh. The tap sits a starving drop below
+* Two sinks on VBN pull about 0.3 uA each through rhigh. The tap sits a starving drop below
 * VDDA and the cascode foot one more drop below. Each diode copies the density of the device
 * it sets, so SP lands near the tap and SPA near the foot. Because the drops follow rhigh,
 * they shrink at fast and hot where a copy of the bias current alone would grow.
-XR1 VDDA TAP VSSA rhigh w=0.5u l=120u
-XR2 TAP FOOT VSSA rhigh w=0.5u l=290u
+XR1 VDDA TAP VSSA rhigh w=0.5u l=110u
+XR2 TAP FOOT VSSA rhigh w=0.5u l=190u
 XMDG VGATE VGATE TAP VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; input length
 XMDC VCASP VCASP FOOT VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; cascode length
-XMKG VGATE VBN VSSA VSSA sg13_lv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; OTA2's sink density, to keep the supply current down
-XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* The sinks are OTA2's narrow devices. A wider and longer sink of the same density drew the
+* same current at typ but about as much at slow as at typ, so the drops grew at slow and cold
+* and put the PMOS cascode in triode there.
+XMKG VGATE VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCGATE VGATE VDDA cap_cmim w=12u l=12u  ; 0.2 pF
 XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick at turn-on
 

@@ -24,8 +24,8 @@ OTA1 = [
     ("MCB", "nmos", 1.2, 2, 1, "CF", "CMP", "VSSA"),
     ("MDG", "pmos", 2.5, 2, 1, "VGATE", "VGATE", "TAP"),
     ("MDC", "pmos", 2.5, 2, 1, "VCASP", "VCASP", "FOOT"),
-    ("MKG", "nmos", 0.5, 2.5, 1, "VGATE", "VBN", "VSSA"),
-    ("MKC", "nmos", 0.5, 2.5, 1, "VCASP", "VBN", "VSSA"),
+    ("MKG", "nmos", 0.3, 1.5, 1, "VGATE", "VBN", "VSSA"),
+    ("MKC", "nmos", 0.3, 1.5, 1, "VCASP", "VBN", "VSSA"),
     ("MRAN", "nmos", 0.3, 0.13, 1, "GPA", "RST", "VGATE"),
     ("MRAP", "pmos", 0.3, 0.13, 1, "GPA", "RSTB", "VGATE"),
     ("MRBN", "nmos", 0.3, 0.13, 1, "GPB", "RST", "VGATE"),
@@ -43,8 +43,8 @@ OTA1 = [
 
 # OTA1 resistors: name, first end, second end, l (um), segments in series
 OTA1_RESISTORS = [
-    ("R1", "VDDA", "TAP", 120, 5),
-    ("R2", "TAP", "FOOT", 290, 10),
+    ("R1", "VDDA", "TAP", 110, 5),
+    ("R2", "TAP", "FOOT", 190, 10),
 ]
 
 # OTA1 capacitors: name, top plate, bottom plate, side (um)
