@@ -38,7 +38,7 @@ Metal2 across its middle. The input pairs and the cascodes of OTA1 are split int
 
 D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
 and in the middle of each pair, and every 15 um among the other devices. R1 and R2 are drawn as
-two and five rhigh segments in series (24.5 um and 23 um long).
+five and ten rhigh segments in series (22 um and 19 um long).
 
 Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) around a common centroid, with
 Cped in the middle and every Cref and Coff unit mirrored through it:
@@ -57,20 +57,20 @@ The other capacitors are single PCells.
 
 ## Results
 
-Run on `signoff/int1.toml` with `signoff run signoff/int1.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults`:
+Run with `signoff run signoff/int1.toml` (verdict OPEN, only its phase-margin row is open):
 
 | check | result |
 | --- | --- |
-| drc (kit KLayout deck, one thread) | 0 errors, about 9 s |
+| drc (kit KLayout deck, one thread) | 0 errors |
 | lvs | match |
-| area | int1.area_um2 = 93932 (508 um x 185 um) |
-| wiring capacitance | int1.wiring_fF = 1842 |
+| area | int1.area_um2 = 101772 (545.8 um x 186.5 um) |
+| wiring capacitance | int1.wiring_fF = 2002 |
 | planted layout fault | caught by lvs |
 
-OTA1's phase margin on the extracted integrator, from `signoff sim signoff/int1.toml stability
---corner CORNER` with bias, int2 and the comparator as schematics, is 71.7 deg at typical, 72.0 at
-slow and 71.9 at fast (the hold case is the worst in each), against the 60 deg of its row. The
-whole int1 configuration, with its spec check, has not been run.
+OTA1's phase margin on the extracted integrator, with bias, int2 and the comparator as
+schematics, is 72.1 deg at typical, 72.7 at slow and 71.7 at fast in the same run (the hold case
+is the worst in each), against the 60 deg of its row. signoff counts the row as met on the
+schematic only, because the bench holds blocks that are not drawn.
 
 The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
 (fF, to every other net including the rails and shields):
