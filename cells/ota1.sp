@@ -47,9 +47,8 @@ XR1 VDDA TAP VSSA rhigh w=0.5u l=110u
 XR2 TAP FOOT VSSA rhigh w=0.5u l=190u
 XMDG VGATE VGATE TAP VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; input length
 XMDC VCASP VCASP FOOT VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; cascode length
-* The sinks are OTA2's narrow devices. A wider and longer sink of the same density drew the
-* same current at typ but about as much at slow as at typ, so the drops grew at slow and cold
-* and put the PMOS cascode in triode there.
+* The sinks are OTA2's narrow devices. A wider and longer sink of the same density kept its
+* drops as large at slow and cold as at typ, which put the PMOS cascode in triode there.
 XMKG VGATE VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCGATE VGATE VDDA cap_cmim w=12u l=12u  ; 0.2 pF
