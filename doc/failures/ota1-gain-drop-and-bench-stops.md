@@ -55,4 +55,5 @@ run, so OTA2 had no figure either. The bench now puts 1e-11 S from every node to
 typical readings drop by 0.02 to 0.05 dB.
 
 The drift bench now ramps VDDA from zero over 0.2 us and caps its steps at 5 ns, as the
-conversion deck does, and it runs to its end at every corner.
+conversion deck does, and it runs to its end at every corner. On the new sinks it reads a drift of
+0.036 mV at typical, 0.0093 mV at slow and 0.26 mV at fast.
