@@ -52,6 +52,30 @@ XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.5u l=2.5u ng=1 as=0.17p ad=0.17p ps=1.
 XCGATE VGATE VDDA cap_cmim w=12u l=12u  ; 0.2 pF
 XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick at turn-on
 
+* refresh-time tap
+* While REF is high the coupling capacitors hang on VGATE, and the two sinks alone would still
+* be pulling VGATE and VCASP down when the wake ends (90 mV high at typ, 200 mV at slow). Three
+* copies of the tap branch join in through switches for the refresh only. They are the same
+* devices as the main branch, so the levels match at every corner, and with the sinks off they
+* draw nothing while converting.
+XR1W1 VDDA TAPW VSSA rhigh w=0.5u l=120u
+XR1W2 VDDA TAPW VSSA rhigh w=0.5u l=120u
+XR1W3 VDDA TAPW VSSA rhigh w=0.5u l=120u
+XR2W1 TAPW FOOTW VSSA rhigh w=0.5u l=290u
+XR2W2 TAPW FOOTW VSSA rhigh w=0.5u l=290u
+XR2W3 TAPW FOOTW VSSA rhigh w=0.5u l=290u
+XMDGW VGW VGW TAPW VDDA sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=6.44u pd=6.44u
+XMDCW VCW VCW FOOTW VDDA sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=6.44u pd=6.44u
+XMKGW VGW GK VSSA VSSA sg13_lv_nmos w=1.5u l=2.5u ng=3 as=0.36p ad=0.36p ps=2.44u pd=2.44u
+XMKCW VCW GK VSSA VSSA sg13_lv_nmos w=1.5u l=2.5u ng=3 as=0.36p ad=0.36p ps=2.44u pd=2.44u
+XMGN VGW REF VGATE VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; no current at rest, so no drop
+XMGP VGW REFB VGATE VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN VCW REF VCASP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCP VCW REFB VCASP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMWN GK REF VBN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWP GK REFB VBN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWD GK REFB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * refresh of the PMOS gates
 XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
