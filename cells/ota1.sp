@@ -54,13 +54,20 @@ XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick a
 
 * refresh-time tap
 * While REF is high the coupling capacitors hang on VGATE, and the two sinks alone would still
-* be pulling VGATE and VCASP down when the wake ends (90 mV high at typ, 200 mV at slow). Three
-* copies of the tap branch join in through switches for the refresh only. They are the same
-* devices as the main branch, so the levels match at every corner, and with the sinks off they
-* draw nothing while converting.
-XR1W1 VDDA TAPW VSSA rhigh w=0.5u l=120u
-XR1W2 VDDA TAPW VSSA rhigh w=0.5u l=120u
-XR1W3 VDDA TAPW VSSA rhigh w=0.5u l=120u
+* be pulling VGATE and VCASP down when the wake ends. Three copies of the tap branch, the same
+* devices as the main one, join in while the OTA is on in reset, so the levels match at every
+* corner. Their supply switch and gates keep them from leaking in power-down and from drawing
+* anything while converting.
+XMWAP WAKEB REF VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum NAND
+XMWBP WAKEB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWAN WAKEB REF WAKEMID VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWBN WAKEMID ON VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWIP WAKE WAKEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
+XMWIN WAKE WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWS TOPW WAKEB VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.68u pd=10.68u  ; under 1 mV at 1.2 uA
+XR1W1 TOPW TAPW VSSA rhigh w=0.5u l=120u
+XR1W2 TOPW TAPW VSSA rhigh w=0.5u l=120u
+XR1W3 TOPW TAPW VSSA rhigh w=0.5u l=120u
 XR2W1 TAPW FOOTW VSSA rhigh w=0.5u l=290u
 XR2W2 TAPW FOOTW VSSA rhigh w=0.5u l=290u
 XR2W3 TAPW FOOTW VSSA rhigh w=0.5u l=290u
@@ -68,13 +75,13 @@ XMDGW VGW VGW TAPW VDDA sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=6.44u p
 XMDCW VCW VCW FOOTW VDDA sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=6.44u pd=6.44u
 XMKGW VGW GK VSSA VSSA sg13_lv_nmos w=1.5u l=2.5u ng=3 as=0.36p ad=0.36p ps=2.44u pd=2.44u
 XMKCW VCW GK VSSA VSSA sg13_lv_nmos w=1.5u l=2.5u ng=3 as=0.36p ad=0.36p ps=2.44u pd=2.44u
-XMGN VGW REF VGATE VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; no current at rest, so no drop
-XMGP VGW REFB VGATE VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCN VCW REF VCASP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCP VCW REFB VCASP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMWN GK REF VBN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWP GK REFB VBN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWD GK REFB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMGN VGW WAKE VGATE VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; no current at rest, so no drop
+XMGP VGW WAKEB VGATE VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCN VCW WAKE VCASP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCP VCW WAKEB VCASP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMWN GK WAKE VBN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWP GK WAKEB VBN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMWD GK WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * refresh of the PMOS gates
 XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
