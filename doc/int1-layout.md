@@ -12,8 +12,8 @@ above with `layout/int1_png.py`. Nothing in the layout is drawn by hand, and no 
 Every device sits in one of two rows, above and below a horizontal routing channel of Metal4
 tracks, one track a net. The upper row holds the Cref, Coff and Cped unit array, the two PMOS
 gate coupling capacitors, the PMOS section in its own NWell, and two of the four Cint units. The
-lower row holds Chold, the dummy load, the two bias capacitors, the two rhigh resistors, the NMOS
-section and the other two Cint units. Each device terminal reaches its track by one straight
+lower row holds Chold, the dummy load, the two bias capacitors, the rhigh resistors of the tap
+and of its three refresh-time copies, the NMOS section and the other two Cint units. Each device terminal reaches its track by one straight
 riser: Metal3 from the upper row, Metal5 from the lower row, so risers from the two rows never
 meet. The script stops with a list if two risers of one layer come closer than 0.7 um.
 
@@ -38,7 +38,7 @@ Metal2 across its middle. The input pairs and the cascodes of OTA1 are split int
 
 D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
 and in the middle of each pair, and every 15 um among the other devices. R1 and R2 are drawn as
-two and five rhigh segments in series (24.5 um and 23 um long).
+five and ten rhigh segments in series (24 um and 29 um long), and so is each refresh-time copy.
 
 Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) around a common centroid, with
 Cped in the middle and every Cref and Coff unit mirrored through it:
@@ -57,20 +57,18 @@ The other capacitors are single PCells.
 
 ## Results
 
-Run on `signoff/int1.toml` with `signoff run signoff/int1.toml --only lock,drc,lvs,pex,lef,rebuilt,goals,faults`:
+Run with `signoff run signoff/int1.toml` on commit a040b5c:
 
 | check | result |
 | --- | --- |
-| drc (kit KLayout deck, one thread) | 0 errors, about 9 s |
+| drc (kit KLayout deck, one thread) | 0 errors, about 18 s |
 | lvs | match |
-| area | int1.area_um2 = 93932 (508 um x 185 um) |
-| wiring capacitance | int1.wiring_fF = 1842 |
+| area | int1.area_um2 = 135760 (701 um x 194 um) |
 | planted layout fault | caught by lvs |
 
-OTA1's phase margin on the extracted integrator, from `signoff sim signoff/int1.toml stability
---corner CORNER` with bias, int2 and the comparator as schematics, is 71.7 deg at typical, 72.0 at
-slow and 71.9 at fast (the hold case is the worst in each), against the 60 deg of its row. The
-whole int1 configuration, with its spec check, has not been run.
+OTA1's phase margin on the extracted integrator, from the same run's stability bench with bias,
+int2 and the comparator as schematics, is 72.7 deg at worst (fast) against the 60 deg of its
+row, which signoff counts as met on the schematic only while those blocks are not drawn.
 
 The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
 (fF, to every other net including the rails and shields):

@@ -13,19 +13,16 @@ Cause: while REF is high, VGATE carries both 1.5 pF coupling capacitors as well 
 wake-up two 0.2 uA sinks pull them down through rhigh taps of several hundred kohm.
 
 Fix: three copies of the tap branch (the same rhigh, diodes and sinks) join VGATE and VCASP
-through transmission gates while REF is high, and their sinks are gated off with it. Since they
-are the same devices, the levels match at every corner. With the sinks off, they draw nothing
-while converting. In schematic runs of the wake (commit 76227df cells with the copies added),
-VGATE at RUN came within 1.3 mV of its running level at typical and 6 mV at fast. At slow it
-was still 21 mV high, because the bias there settles only about 3 us after START.
+through transmission gates while the OTA is on in reset, which is the wake. Since they are the
+same devices, the levels match at every corner. In schematic runs of the wake, VGATE at RUN
+came within 0.9 mV of its running level at typical, 4.5 mV at fast and 12 mV at slow, where
+the bias itself settles only about 3 us after START.
 
-Tried first: one branch at a fifth of the resistance (rhigh five times wider) and five times
-the current. Its level differed from the main branch by 41 mV at slow and at fast, because a
-wider rhigh does not scale exactly. With the sinks off, its diodes also stole the main sink's
-current until a switch cut their supply.
-
-This does not close the wake-up row. Vcm was still 1.2% (typical), 1.2% (slow) and 0.9%
-(fast) off when RUN rose in those runs, because the output common modes of both OTAs settle
-with time constants near 2 us against their integrating capacitors, and the charge runs
-through the reset switches into Vcm. A pull-up follower on VCN, enabled during the wake only,
-made no difference (1.15%, 1.17% and 0.67%) and was not kept.
+Tried on the way:
+- One branch at a fifth of the resistance (rhigh five times wider) and five times the current.
+  Its level differed from the main branch by 41 mV at slow and at fast, because a wider rhigh
+  does not scale exactly. With its sinks off, its diodes also stole the main sink's current.
+- A single copy. VGATE was still 127 mV high at slow when RUN rose.
+- Copies enabled by REF alone. REF is also high in power-down, and the six extra sink fingers,
+  off but at 85 C, raised the power-down current at fast from 68 to 94 nA. The copies now
+  switch on with REF and ON together, and a PMOS switch cuts their supply otherwise.
