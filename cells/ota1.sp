@@ -56,7 +56,7 @@ XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick a
 * While REF is high the coupling capacitors hang on VGATE, and the two sinks alone would still
 * be pulling VGATE and VCASP down when the wake ends. Three copies of the tap branch, the same
 * devices as the main one, join in while the OTA is on in reset, so the levels match at every
-* corner. A supply switch and a footer keep them from leaking in power-down and from drawing
+* corner. A footer keeps them from leaking in power-down and from drawing
 * anything while converting.
 XMWAP WAKEB REF VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum NAND
 XMWBP WAKEB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -64,10 +64,9 @@ XMWAN WAKEB REF WAKEMID VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102
 XMWBN WAKEMID ON VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMWIP WAKE WAKEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
 XMWIN WAKE WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWS TOPW WAKEB VDDA VDDA sg13_lv_pmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.68u pd=10.68u  ; under 1 mV at 1.2 uA
-XR1W1 TOPW TAPW VSSA rhigh w=0.5u l=120u
-XR1W2 TOPW TAPW VSSA rhigh w=0.5u l=120u
-XR1W3 TOPW TAPW VSSA rhigh w=0.5u l=120u
+XR1W1 VDDA TAPW VSSA rhigh w=0.5u l=120u
+XR1W2 VDDA TAPW VSSA rhigh w=0.5u l=120u
+XR1W3 VDDA TAPW VSSA rhigh w=0.5u l=120u
 XR2W1 TAPW FOOTW VSSA rhigh w=0.5u l=290u
 XR2W2 TAPW FOOTW VSSA rhigh w=0.5u l=290u
 XR2W3 TAPW FOOTW VSSA rhigh w=0.5u l=290u
