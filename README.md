@@ -41,11 +41,11 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 | block | file | contents |
 | --- | --- | --- |
-| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers; OTA1 also has three copies of its gate-level tap that run only in the wake, so the refresh level settles before RUN |
+| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers |
 | `int1` | `cells/int1.sp`, drawn by `layout/int1.py` | OTA1, Cint1 (four units), Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
 | `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset, a 2.5 Mohm rhigh bleed from each summing node to Vcm |
 | `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
-| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a pull-up follower, a second replica for the wake only (WAKE is the controller's RSTI), top-plate reference VTOP |
+| `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a pull-up follower, top-plate reference VTOP |
 | `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from the gated clock |
 | `flocdc` | `cells/flocdc.sp` | the top level, with the controller in Icarus through d_cosim, sg13g2_stdcell buffers and the clock gate (CLK or RSTI, on VDDD) |
 | `flocdc_ctrl` | `rtl/flocdc_ctrl.sv` | reset, 3 wake cycles, 128 conversion cycles, two accumulators, code |
@@ -161,14 +161,12 @@ the specification's ranges: slow and cold (the slow corner), fast and hot at 1.0
 passives against the transistors (ss devices with bcs resistors and capacitors, ff devices with
 wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
 outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
-gain, startup and powerdown benches there and writes `doc/crossings.md`, failures too. Its last
-run was on commit d8badbc, the cells of the CI run below. The comparator, the phase generator
-(20.46 ns of non-overlap at worst, ss devices with bcs passives), the bias start-up and the
-power-down current (78.96 nA at worst, ff devices at 1.32 V and 85 C with wcs passives) met
-their rows at every crossing. The OTA gain rows, already open at the three corners, fall to
-32.8 dB (OTA1) and 31.5 dB (OTA2) with ff devices at 1.08 V and 85 C, and with ss devices and
-bcs passives one OTA1 level of the gain bench found no operating point. Both are on the pending
-list.
+startup and powerdown benches there (and gain once it exists) and writes `doc/crossings.md`,
+failures too. Its one run so far (2026-12-23) was on the cells before the bias, the phase
+generator and the clock gating changed, and has not been repeated since. There the comparator and
+the bias start-up met their rows at every crossing. The non-overlap of the phases missed 20 ns at three
+crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down current was
+104.3 nA with ff devices, 1.32 V, 85 C and wcs passives. Both are on the pending list.
 
 ## Layout of the repository
 
