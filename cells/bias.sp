@@ -1,5 +1,6 @@
 * bias: constant-gm core, buffered starving-gate lines, cascode gate biases and the Vcm replica
 .subckt bias VDDA VSSA EN WAKE VBP1 VBN1 VBP2 VBN2 VCP VCN VCM VTOP
+* WAKE drives nothing since the wake fingers went; the port stays so that every instance keeps its pins.
 
 * enable
 XMENP ENB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
@@ -145,39 +146,6 @@ XMVD VCMTAP VCMTAP VCMCOPY VSSA sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps
 XMVS VFDRAIN EN VDDA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; leakage stack, XMVF alone leaks 18 nA at fast
 XMVF VFDRAIN VCMTAP VCM VSSA sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.68p ps=2.68u pd=5.36u  ; two follower fingers, source on Vcm
 XMOFF21 VCMTAP ENB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
-
-
-* wake replica
-* A second copy of the replica, its foot and its pull-up runs while WAKE is high. Through the
-* wake the integrators' output common modes are still settling against their integrating
-* capacitors, and that charge comes through the reset switches into Vcm. The copy halves Vcm's
-* output resistance then, at the same level. Its supply switch and the NMOS switch under its
-* cascode cut it off completely while converting, since a floating foot would let its input
-* device pull Vcm down.
-* WAKE is also high in power-down, so the copy is enabled by WAKE and EN together.
-XMWKP1 WAKEB WAKE VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum NAND
-XMWKP2 WAKEB EN VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWKN1 WAKEB WAKE WAKEMID VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWKN2 WAKEMID EN VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWEP WAKEON WAKEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
-XMWEN WAKEON WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWS VWS WAKEB VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; a few mV at 2.5 uA
-XMWFC FVFGATEW WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; clamp
-XMFRBW FVFREFW PREP VWS VDDA sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMFRW FVFREFW FVFREFW VSSA VSSA sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFBW FVFGATEW PREP VWS VDDA sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMFVW FVFGATEW FVFREFW QSNW VSSA sg13_lv_nmos w=40u l=0.5u ng=8 as=8.5p ad=6.8p ps=53.4u pd=42.72u
-XMFSW QSNW FVFGATEW VSSA VSSA sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMQ1W QSPW PREP VWS VDDA sg13_lv_pmos w=13.2u l=1u ng=11 as=2.448p ad=2.448p ps=18.48u pd=18.48u
-XMQ2W QPAW VCM QSPW VDDA sg13_lv_pmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-XMQ3W VCM VCP QPAW VDDA sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMQ4W VCM VCN QNAW VSSA sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u
-XMWNS QNAW WAKEON QNBW VSSA sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; under the cascode, so its drop moves nothing
-XMQ5W QNBW VCM QSNW VSSA sg13_lv_nmos w=16u l=2u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u
-* The pull-up's idle current holds Vcm a few mV above the replica's own level, so the copy
-* brings its share.
-XMVSW VFDRAINW WAKEON VDDA VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMVFW VFDRAINW VCMTAP VCM VSSA sg13_lv_nmos w=2u l=1u ng=2 as=0.34p ad=0.68p ps=2.68u pd=5.36u
 
 * top-plate reference
 * The integrator-1 top plates return to VTOP in phase 1, so the bottom-plate return (up to 1.1 pC)

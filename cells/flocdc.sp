@@ -34,7 +34,7 @@ XODYN DYNPD DYNPDO RUNO VDDD VSSD sg13g2_and2_1
 XACLK CLKA CLK RSTI VDDD VSSD sg13g2_or2_1
 
 * analog blocks
-XBIAS VDDA VSSA EN RSTI VBP1 VBN1 VBP2 VBN2 VCP VCN VCM VTOP bias
+XBIAS VDDA VSSA EN VSSA VBP1 VBN1 VBP2 VBN2 VCP VCN VCM VTOP bias
 XPH VDDA VSSA CLKA EN RUN RSTI DYNPD BIT P1 P1B P2 P2B STEP STEPB REFDN REFDNB
 + OTA1ON OTA1ONB OTA2ON OTA2ONB STB TRK TRKB RST RSTB phases
 XINT1 VDDA VSSA CX VCM VTOP U1P U1N U1P U1N SUM1 SUM1 VBP1 VBN1 VCN P1 P1B P2 P2B STEP STEPB REFDN REFDNB

@@ -54,37 +54,6 @@ XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=
 XCGATE VGATE VDDA cap_cmim w=12u l=12u  ; 0.2 pF
 XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick at turn-on
 
-* refresh-time tap
-* While REF is high the coupling capacitors hang on VGATE, and the two sinks alone would still
-* be pulling VGATE and VCASP down when the wake ends. Three copies of the tap branch, the same
-* devices as the main one, join in while the OTA is on in reset, so the levels match at every
-* corner. A footer keeps them from leaking in power-down and from drawing
-* anything while converting.
-XMWAP WAKEB REF VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum NAND
-XMWBP WAKEB ON VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWAN WAKEB REF WAKEMID VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWBN WAKEMID ON VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWIP WAKE WAKEB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum inverter
-XMWIN WAKE WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XR1W1 VDDA TAPW VSSA rhigh w=0.5u l=110u
-XR1W2 VDDA TAPW VSSA rhigh w=0.5u l=110u
-XR1W3 VDDA TAPW VSSA rhigh w=0.5u l=110u
-XR2W1 TAPW FOOTW VSSA rhigh w=0.5u l=190u
-XR2W2 TAPW FOOTW VSSA rhigh w=0.5u l=190u
-XR2W3 TAPW FOOTW VSSA rhigh w=0.5u l=190u
-XMDGW VGW VGW TAPW VDDA sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=6.44u pd=6.44u
-XMDCW VCW VCW FOOTW VDDA sg13_lv_pmos w=7.5u l=2u ng=3 as=1.8p ad=1.8p ps=6.44u pd=6.44u
-XMKGW VGW GK KF VSSA sg13_lv_nmos w=0.9u l=1.5u ng=3 as=0.22p ad=0.22p ps=1.88u pd=1.88u
-XMKCW VCW GK KF VSSA sg13_lv_nmos w=0.9u l=1.5u ng=3 as=0.22p ad=0.22p ps=1.88u pd=1.88u
-XMKF KF WAKE VSSA VSSA sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; stacks the off sinks in power-down
-XMGN VGW WAKE VGATE VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; no current at rest, so no drop
-XMGP VGW WAKEB VGATE VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCN VCW WAKE VCASP VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCP VCW WAKEB VCASP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMWN GK WAKE VBN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWP GK WAKEB VBN VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMWD GK WAKEB VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
 * refresh of the PMOS gates
 XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -176,9 +176,8 @@ cases A1 to A4. The table keeps the same columns.
      - Two wakes, START 10 ns before and 1 ns after the edge. Every bias line and Vcm must be
        within 1% of the mean over the bit ripple when RUN rises and at every phase end. A Vcm
        follower sources the bottom-plate return, and the top plates return to a reference of
-       their own (VTOP). OTA1's refresh-time tap copies settle the split-gate level within
-       the wake, and a wake-only copy of the replica halves Vcm's output resistance while the
-       integrators' output common modes settle through the reset switches.
+       their own (VTOP). The 6 us wake still misses (OTA1's output common mode climbs through the
+       wake and pulls Vcm up by 1.2 to 2.7%).
      - ``wakeup`` (row wake_up)
      - yes
    * - 17
@@ -243,13 +242,3 @@ cases A1 to A4. The table keeps the same columns.
        decoded from BS, and the bench fails on a difference.
      - ``convert3``, ``current``
      - yes
-   * - A5
-     - Wake-up at typical: VGATE, the level OTA1's PMOS input gates are refreshed to, was still
-       90 mV above its running level when RUN rose (200 mV at slow), so the gates held that
-       level through the whole conversion.
-     - serious
-     - Three copies of OTA1's tap branch join VGATE and VCASP while the OTA is on in reset,
-       with a supply switch and a footer so they leak nothing in power-down.
-     - ``wakeup`` judges Vcm and the bias lines at RUN; no bench prints VGATE at RUN, which was
-       read from saved waveforms (failure note on the split gates refreshed off their level)
-     - partly

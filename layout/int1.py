@@ -26,24 +26,6 @@ OTA1 = [
     ("MDC", "pmos", 2.5, 2, 1, "VCASP", "VCASP", "FOOT"),
     ("MKG", "nmos", 0.3, 1.5, 1, "VGATE", "VBN", "VSSA"),
     ("MKC", "nmos", 0.3, 1.5, 1, "VCASP", "VBN", "VSSA"),
-    ("MWAP", "pmos", 0.3, 0.13, 1, "WAKEB", "RST", "VDDA"),
-    ("MWBP", "pmos", 0.3, 0.13, 1, "WAKEB", "ON", "VDDA"),
-    ("MWAN", "nmos", 0.3, 0.13, 1, "WAKEB", "RST", "WAKEMID"),
-    ("MWBN", "nmos", 0.3, 0.13, 1, "WAKEMID", "ON", "VSSA"),
-    ("MWIP", "pmos", 0.3, 0.13, 1, "WAKE", "WAKEB", "VDDA"),
-    ("MWIN", "nmos", 0.3, 0.13, 1, "WAKE", "WAKEB", "VSSA"),
-    ("MDGW", "pmos", 7.5, 2, 3, "VGW", "VGW", "TAPW"),
-    ("MDCW", "pmos", 7.5, 2, 3, "VCW", "VCW", "FOOTW"),
-    ("MKGW", "nmos", 0.9, 1.5, 3, "VGW", "GK", "KF"),
-    ("MKCW", "nmos", 0.9, 1.5, 3, "VCW", "GK", "KF"),
-    ("MKF", "nmos", 2, 0.13, 1, "KF", "WAKE", "VSSA"),
-    ("MGN", "nmos", 1, 0.13, 1, "VGW", "WAKE", "VGATE"),
-    ("MGP", "pmos", 1, 0.13, 1, "VGW", "WAKEB", "VGATE"),
-    ("MCN", "nmos", 1, 0.13, 1, "VCW", "WAKE", "VCASP"),
-    ("MCP", "pmos", 1, 0.13, 1, "VCW", "WAKEB", "VCASP"),
-    ("MWN", "nmos", 0.3, 0.13, 1, "GK", "WAKE", "VBN"),
-    ("MWP", "pmos", 0.3, 0.13, 1, "GK", "WAKEB", "VBN"),
-    ("MWD", "nmos", 0.3, 0.13, 1, "GK", "WAKEB", "VSSA"),
     ("MRAN", "nmos", 0.3, 0.13, 1, "GPA", "RST", "VGATE"),
     ("MRAP", "pmos", 0.3, 0.13, 1, "GPA", "RSTB", "VGATE"),
     ("MRBN", "nmos", 0.3, 0.13, 1, "GPB", "RST", "VGATE"),
@@ -63,12 +45,6 @@ OTA1 = [
 OTA1_RESISTORS = [
     ("R1", "VDDA", "TAP", 110, 5),
     ("R2", "TAP", "FOOT", 190, 10),
-    ("R1W1", "VDDA", "TAPW", 110, 5),
-    ("R1W2", "VDDA", "TAPW", 110, 5),
-    ("R1W3", "VDDA", "TAPW", 110, 5),
-    ("R2W1", "TAPW", "FOOTW", 190, 10),
-    ("R2W2", "TAPW", "FOOTW", 190, 10),
-    ("R2W3", "TAPW", "FOOTW", 190, 10),
 ]
 
 # OTA1 capacitors: name, top plate, bottom plate, side (um)
@@ -134,18 +110,16 @@ PORTS = ("VDDA VSSA TOP VCM VTOP OUTP OUTN CMP CMN SUM INP VBP VBN VCN P1 P1B P2
 # channel tracks from the ground rail upwards; unlisted nets go last
 TRACK_ORDER = [
     "STEP", "STEPB", "REFDN", "REFDNB", "P1", "P1B", "P2", "P2B", "RST", "RSTB", "ON", "ONB",
-    "WAKE", "WAKEB", "REFBOT", "OFFBOT", "PEDBOT", "SHIELD",
-    "VBN", "GK", "VBP", "VCN", "GN", "CR", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "TAPW", "FOOTW",
-    "VCM", "VTOP",
+    "REFBOT", "OFFBOT", "PEDBOT", "SHIELD",
+    "VBN", "VBP", "VCN", "GN", "CR", "GP", "CMP", "CMN", "CF", "TAP", "FOOT", "VCM", "VTOP",
     "SHIELD", "TOP", "SHIELD", "SUM", "SHIELD", "INN", "SHIELD", "INP", "SHIELD",
     "GPA", "SHIELD", "GPB", "SHIELD", "OUTN", "SHIELD", "OUTP", "SHIELD",
-    "VGATE", "VCASP", "VGW", "VCW", "SN", "SNA", "SNB", "SP", "SPA", "SPB",
+    "VGATE", "VCASP", "SN", "SNA", "SNB", "SP", "SPA", "SPB",
 ]
 
 # which side of the channel each item goes, in order from the left
 TOP_ROW = ["array", "CPA", "CPB", "pmos", "CINT1", "CINT2"]
-BOTTOM_ROW = ["CHOLD", "CDUM", "CGATE", "CCASP", "R1", "R2", "R1W1", "R1W2", "R1W3", "R2W1", "R2W2",
-              "R2W3", "nmos", "CINT3", "CINT4"]
+BOTTOM_ROW = ["CHOLD", "CDUM", "CGATE", "CCASP", "R1", "R2", "nmos", "CINT3", "CINT4"]
 
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4

@@ -12,8 +12,8 @@ above with `layout/int1_png.py`. Nothing in the layout is drawn by hand, and no 
 Every device sits in one of two rows, above and below a horizontal routing channel of Metal4
 tracks, one track a net. The upper row holds the Cref, Coff and Cped unit array, the two PMOS
 gate coupling capacitors, the PMOS section in its own NWell, and two of the four Cint units. The
-lower row holds Chold, the dummy load, the two bias capacitors, the rhigh resistors of the tap
-and of its three refresh-time copies, the NMOS section and the other two Cint units. Each device terminal reaches its track by one straight
+lower row holds Chold, the dummy load, the two bias capacitors, the two rhigh resistors, the NMOS
+section and the other two Cint units. Each device terminal reaches its track by one straight
 riser: Metal3 from the upper row, Metal5 from the lower row, so risers from the two rows never
 meet. The script stops with a list if two risers of one layer come closer than 0.7 um.
 
@@ -38,7 +38,7 @@ Metal2 across its middle. The input pairs and the cascodes of OTA1 are split int
 
 D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
 and in the middle of each pair, and every 15 um among the other devices. R1 and R2 are drawn as
-five and ten rhigh segments in series (22 um and 19 um long), and so is each refresh-time copy.
+five and ten rhigh segments in series (22 um and 19 um long).
 
 Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) around a common centroid, with
 Cped in the middle and every Cref and Coff unit mirrored through it:
@@ -57,20 +57,20 @@ The other capacitors are single PCells.
 
 ## Results
 
-Run with `signoff run signoff/int1.toml` on the merge of the refresh-time tap copies with the
-narrower tap sinks (verdict OPEN, only its phase-margin row is open):
+Run with `signoff run signoff/int1.toml` (verdict OPEN, only its phase-margin row is open):
 
 | check | result |
 | --- | --- |
-| drc (kit KLayout deck, one thread) | 0 errors, about 16 s |
+| drc (kit KLayout deck, one thread) | 0 errors |
 | lvs | match |
-| area | int1.area_um2 = 134520 (695 um x 194 um) |
+| area | int1.area_um2 = 101772 (545.8 um x 186.5 um) |
+| wiring capacitance | int1.wiring_fF = 2002 |
 | planted layout fault | caught by lvs |
 
-OTA1's phase margin on the extracted integrator, from the same run's stability bench with bias,
-int2 and the comparator as schematics, is 72.6 deg at worst (fast), against the 60 deg of its
-row. signoff counts the row as met on the schematic only, because the bench holds blocks that
-are not drawn.
+OTA1's phase margin on the extracted integrator, with bias, int2 and the comparator as
+schematics, is 72.1 deg at typical, 72.7 at slow and 71.7 at fast in the same run (the hold case
+is the worst in each), against the 60 deg of its row. signoff counts the row as met on the
+schematic only, because the bench holds blocks that are not drawn.
 
 The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
 (fF, to every other net including the rails and shields):
