@@ -242,3 +242,14 @@ cases A1 to A4. The table keeps the same columns.
        decoded from BS, and the bench fails on a difference.
      - ``convert3``, ``current``
      - yes
+   * - A5
+     - Wake-up at typical: VGATE, the level OTA1's PMOS input gates are refreshed to, was still
+       90 mV above its running level when RUN rose (200 mV at slow), so the gates held that
+       level through the whole conversion.
+     - serious
+     - Tried: three copies of OTA1's tap branch joining VGATE and VCASP while the OTA is on in
+       reset, with a wake-only copy of the Vcm replica. Wake-up was then met at every corner,
+       but the supply current rose to 16.041 uA, so both were reverted until there is room.
+     - ``wakeup`` judges Vcm and the bias lines at RUN; no bench prints VGATE at RUN, which was
+       read from saved waveforms
+     - partly

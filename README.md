@@ -114,6 +114,18 @@ that row as met on the schematic only while the stability bench holds undrawn bl
 b4dd321 puts the row back, and `signoff run signoff/int1.toml` on a clean clone of it ended
 SIGNOFF OPEN. The whole `.ci/run` was not repeated on that commit.
 
+The latest `.ci/run`, on a clean clone of commit d8badbc with an empty HOME on 2026-12-23, ended
+SIGNOFF FAIL for flocdc. That commit added two wake-time circuits: copies of OTA1's gate-level
+tap, so the split gates are refreshed at their running level (VGATE had been 90 mV high when the
+wake ended at typical), and a second Vcm replica that runs only in the wake. wake-up was then met
+at every corner (8.002 us, every line within 0.6% of its settled value when RUN rose), and
+convert3 gave 882 / 1903 / 2924 (typ), 586 / 1511 / 2440 (slow) and 1244 / 2375 / 3505 (fast)
+with midpoint errors of 0, 2 and 0.5 LSB. The supply current, however, read 16.041 uA against
+16 uA, so both circuits were reverted and wait on the branch `wake-additions`. main now holds the
+cells that precede them, with OTA1's narrower tap sinks (15.717 uA at typical in `signoff sim`),
+and the whole `.ci/run` has not been repeated on it. The table above keeps the figures of
+commit 3aebe94.
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus

@@ -21,5 +21,18 @@ one-sided clamp, a differential pair comparing Vcm with VCMCOPY that drives a sh
 better: it fought the Vcm pull-up, whose gate also hangs on VCMCOPY, pulled Vcm 21 mV low at
 typical and still moved 2 to 8 mV for 1 uA. Neither was kept.
 
-Still open: Vcm needs a sink with loop gain (about 3 kohm or less against a 1 uA load), or OTA1's
-output common mode must settle within the first few microseconds of the wake.
+Part of the climb was OTA1's own refresh level still settling (see the note on the split gates
+refreshed off their running level). With that fixed, the output common modes of both OTAs
+still settle with time constants near 2 us against their integrating capacitors, and Vcm was
+1.36% (typical), 1.35% (slow) and 1.03% (fast) off when RUN rose after the 6 us wake
+(wakeup bench, integrator 1 extracted). A pull-up follower on VCN for the wake made no
+difference in schematic runs.
+
+Fix, tried and reverted with the refresh-time tap copies of OTA1 (see the note on the split
+gates refreshed off their running level, which gives the supply-current reason): a second copy of the replica, with its own flipped-follower foot and its own pull-up
+follower, runs only while WAKE (the controller's reset) and EN are both high. It halves Vcm's
+output resistance through the wake at the same level. The copy needs its pull-up too, because
+the first pull-up's idle current holds Vcm a few mV above the replica's own level, and a copy
+without it set Vcm 4 to 8 mV lower during the wake. An NMOS switch under its cascode cuts the
+copy off while converting, because with only its supply cut, its floating foot let the input
+device pull Vcm 7 mV low at fast for the rest of the conversion.
