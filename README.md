@@ -173,12 +173,14 @@ the specification's ranges: slow and cold (the slow corner), fast and hot at 1.0
 passives against the transistors (ss devices with bcs resistors and capacitors, ff devices with
 wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
 outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
-startup and powerdown benches there (and gain once it exists) and writes `doc/crossings.md`,
-failures too. Its one run so far (2026-12-23) was on the cells before the bias, the phase
-generator and the clock gating changed, and has not been repeated since. There the comparator and
-the bias start-up met their rows at every crossing. The non-overlap of the phases missed 20 ns at three
-crossings (16.6 ns at worst, ff devices at 1.08 V and 85 C), and the power-down current was
-104.3 nA with ff devices, 1.32 V, 85 C and wcs passives. Both are on the pending list.
+gain, startup and powerdown benches there and writes `doc/crossings.md`, failures too. Its last
+run was on commit d8badbc, whose reverted wake circuits are off in all of these benches. The
+comparator, the phase generator (20.46 ns of non-overlap at worst, ss devices with bcs
+passives), the bias start-up and the power-down current (78.96 nA at worst, ff devices at 1.32 V
+and 85 C with wcs passives) met their rows at every crossing. The OTA gain rows, already open at
+the three corners, fall to 32.8 dB (OTA1) and 31.5 dB (OTA2) with ff devices at 1.08 V and
+85 C, and with ss devices and bcs passives one OTA1 level of the gain bench found no operating
+point. Both are on the pending list.
 
 ## Layout of the repository
 
