@@ -67,34 +67,34 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 3aebe94 on a clean clone, simulated in
-ngspice 45 with the kit's models on 2026-12-23. Integrator 1 is simulated from its extracted
-layout (DRC clean, LVS match); every other block from its schematic. The model rows have no
-figures yet.
+Every figure below comes from the `.ci/run` of commit 8e4ea61 on a clean clone with an empty
+HOME, simulated in ngspice 45 with the kit's models on 2026-12-23. Integrator 1 is simulated from
+its extracted layout (DRC clean, LVS match) and every other block from its schematic, so signoff
+labels the rows as met or missed on the schematic. The model rows have no figures yet.
 
 | row (limit) | typ | slow | fast | run |
 | --- | --- | --- | --- | --- |
-| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 902 / 1924 / 2944 | 607 / 1533 / 2460 | 1254 / 2385 / 3515 | convert3 |
-| midpoint error (at most 4 LSB) | 1 LSB | 0.5 LSB | 0.5 LSB | convert3 |
-| span error, typical (at most 3 %) | 0.293 % | | | convert3 |
-| span error (at most 15 %) | 0.293 % | 9.521 % | 10.4 % | convert3 |
+| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 905 / 1926 / 2946 | 551 / 1476 / 2402 | 1254 / 2384 / 3514 | convert3 |
+| midpoint error (at most 4 LSB) | 0.5 LSB | 0.5 LSB | 0 LSB | convert3 |
+| span error, typical (at most 3 %) | 0.342 % | | | convert3 |
+| span error (at most 15 %) | 0.342 % | 9.619 % | 10.352 % | convert3 |
 | OTA1 phase margin (at least 60 deg) | 71.7 deg (worst of three) | | | stability |
 | OTA1 CMFB phase margin (at least 45 deg) | 75.6 deg (worst) | | | stability |
 | OTA2 phase margin (at least 60 deg) | 66.7 deg (worst) | | | stability |
 | OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) | | | stability |
 | bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) | | | startup |
-| wake-up (at most 10 us) | no figure: VTOP 2.94 % off when RUN rises after the second wake | no figure | no figure | wakeup |
-| power-down current (at most 100 nA, fast) | | | 68.2 nA | powerdown |
+| wake-up (at most 10 us) | no figure: Vcm 3.10 % off when RUN rises | no figure: VCN moves 1.29 % while converting | no figure: Vcm 1.95 % off | wakeup |
+| power-down current (at most 100 nA, fast) | | | 68.954 nA | powerdown |
 | OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.82 mV (worst) | | | mismatch |
 | OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 17.1 mV (worst) | | | mismatch |
-| supply current over a whole conversion (at most 16 uA) | 15.858 uA | | | current |
-| current with in-cycle power-down over without (at most 0.88) | 0.7371 | | | current |
-| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 39 LSB (1924 / 1885) | | | current |
-| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 40.9, OTA2 54.2 dB | no figure (no operating point) | OTA1 46.3, OTA2 48.3 dB | gain |
-| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | no figure (stopped at 13 us) | no figure (no operating point) | 0.24 mV | drift |
-| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 17.6 ns (worst, at slow) | | | comparator |
+| supply current over a whole conversion (at most 16 uA) | 15.717 uA | | | current |
+| current with in-cycle power-down over without (at most 0.88) | 0.7378 | | | current |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 36 LSB (1926 / 1890) | | | current |
+| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.7, OTA2 54.2 dB | OTA1 55.6, OTA2 58.1 dB | OTA1 46.2, OTA2 48.4 dB | gain |
+| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.036 mV | 0.0093 mV | 0.26 mV | drift |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator |
 | comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
-| non-overlap of P1 and P2 (project row, at least 20 ns) | 21.6 ns (worst, at fast) | | | phases |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases |
 | OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
 
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
@@ -105,26 +105,19 @@ planted layout fault (a swapped OTA1 input in the layout script) is caught by LV
 planted circuit fault (the phase generator's first timing capacitor at the third stage's size)
 by the phases bench at fast.
 
-In that run a conversion took 1,450 to 1,630 s of CPU (24 to 27 CPU-minutes) while the other
-benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine.
-That `.ci/run`, on a clean clone of commit 3aebe94 with an empty HOME, took 48 minutes of wall
-time on 8 cores (the flocdc checks 2,654 s of it). flocdc ended SIGNOFF OPEN. int1 ended SIGNOFF
-FAIL, because the pending row of its phase-margin row had been taken out although signoff counts
-that row as met on the schematic only while the stability bench holds undrawn blocks; commit
-b4dd321 puts the row back, and `signoff run signoff/int1.toml` on a clean clone of it ended
-SIGNOFF OPEN. The whole `.ci/run` was not repeated on that commit.
+In that run a conversion took 1,840 to 2,010 s of CPU (31 to 34 CPU-minutes) while the other
+benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine. The
+whole `.ci/run` took 3,982 s (66 minutes) of wall time on 8 cores and ended SIGNOFF OPEN for
+both flocdc and int1.
 
-The latest `.ci/run`, on a clean clone of commit d8badbc with an empty HOME on 2026-12-23, ended
-SIGNOFF FAIL for flocdc. That commit added two wake-time circuits: copies of OTA1's gate-level
-tap, so the split gates are refreshed at their running level (VGATE had been 90 mV high when the
-wake ended at typical), and a second Vcm replica that runs only in the wake. wake-up was then met
-at every corner (8.002 us, every line within 0.6% of its settled value when RUN rose), and
-convert3 gave 882 / 1903 / 2924 (typ), 586 / 1511 / 2440 (slow) and 1244 / 2375 / 3505 (fast)
-with midpoint errors of 0, 2 and 0.5 LSB. The supply current, however, read 16.041 uA against
-16 uA, so both circuits were reverted and wait on the branch `wake-additions`. main now holds the
-cells that precede them, with OTA1's narrower tap sinks (15.717 uA at typical in `signoff sim`),
-and the whole `.ci/run` has not been repeated on it. The table above keeps the figures of
-commit 3aebe94.
+An earlier `.ci/run`, on a clean clone of commit d8badbc, ended SIGNOFF FAIL for flocdc. That
+commit added two wake-time circuits: copies of OTA1's gate-level tap, so the split gates are
+refreshed at their running level (VGATE had been 90 mV high when the wake ended at typical), and
+a second Vcm replica that runs only in the wake. wake-up was then met at every corner (8.002 us,
+every line within 0.6% of its settled value when RUN rose), and convert3 gave 882 / 1903 / 2924
+(typ), 586 / 1511 / 2440 (slow) and 1244 / 2375 / 3505 (fast) with midpoint errors of 0, 2 and
+0.5 LSB. The supply current, however, read 16.041 uA against 16 uA, so both circuits were
+reverted and wait on the branch `wake-additions`.
 
 ## Running it
 
