@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all rtl layout layout-picture convert3 unit test sim crossings clean
+.PHONY: all rtl layout layout-picture convert3 unit test sim crossings repeat clean
 
 all: rtl
 
@@ -43,6 +43,13 @@ sim: rtl layout
 # each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
+
+# the same conversion after four power-down histories, at fast and slow, outside CI
+# (SCHEMATIC=--schematic while the drawn integrator 1 lags its netlist)
+repeat: rtl layout
+	for corner in fast slow; do \
+		signoff sim repeat/flocdc.toml repeat --corner $$corner $(SCHEMATIC) --out build/signoff/repeat-$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

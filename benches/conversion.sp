@@ -2,6 +2,12 @@
 .include ../cells/flocdc.sp
 .param cx=1.3p
 .param dynpd=1
+* START rises at tstart and, after a reset pulse at tabort, again at trestart; the defaults leave
+* both beyond the end of the run
+.param tstart=40.3u
+.param tabort=1
+.param trestart=1
+.param tstop=310u
 
 .model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
 
@@ -14,9 +20,13 @@ VDDD vddd 0 pwl(0 0 0.2u {vddd})
 * clock and controls through their source impedances
 VCLK clks 0 pulse(0 {vddd} 1u 2n 2n 998n 2u)
 RCLK clks clk 200
-VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
+VRST rsts rstpulse pwl(0 0 0.5u 0 0.502u {vddd})
+VABORT rstpulse 0 pwl(0 0 {tabort} 0 {tabort+2n} {-vddd} {tabort+100n} {-vddd} {tabort+102n} 0)
 RRST rsts rst_n 1k
-VSTART starts 0 pwl(0 0 2.3u 0 2.302u {vddd} 4.3u {vddd} 4.302u 0)
+* START comes after 40 us of power-down, long after every node has reached its power-down level,
+* so the code does not depend on how long the macro slept.
+VSTART starts 0 pwl(0 0 {tstart} 0 {tstart+2n} {vddd} {tstart+2u} {vddd} {tstart+2.002u} 0
++ {trestart} 0 {trestart+2n} {vddd} {trestart+2u} {vddd} {trestart+2.002u} 0)
 RSTART starts start 1k
 VDYN dyns 0 pwl(0 0 0.2u {dynpd*vddd})
 RDYN dyns dyn_pd 1k
@@ -49,12 +59,13 @@ CL1 code1 0 20f
 CL0 code0 0 20f
 
 .option method=gear reltol=1e-4
+* Steps stay under 5 ns. With 20 ns steps through the quiet half-cycles, whole conversions stopped
+* at a later clock edge on a solution that ngspice found to be NaN ('timestep too small').
+.tran 2n {tstop} 0 5n
 .control
 set num_threads=1
 save v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
-* Steps stay under 5 ns. With 20 ns steps through the quiet half-cycles, whole conversions stopped
-* at a later clock edge on a solution that ngspice found to be NaN ('timestep too small').
-tran 2n 272u 0 5n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)

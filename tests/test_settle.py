@@ -231,5 +231,80 @@ class Spread(unittest.TestCase):
             settle.spread(table(self.lines()), "v(xdut.vtop)", "v(xdut.vcm)", [])
 
 
+class Held(unittest.TestCase):
+
+    def lines(self, gate):
+        return {"v(xdut.vcm)": steady(VCM), "v(xdut.xint1.xota.gpa)": steady(gate)}
+
+    def test_gate_less_input(self):
+        lines = self.lines(0.58)
+        wakes = judged(lines)
+        levels = settle.held_levels(table(lines), wakes[0].judged_at,
+                                    {"gpa1": ("v(xdut.xint1.xota.gpa)", "v(xdut.vcm)")})
+        self.assertAlmostEqual(levels["gpa1"], 0.58 - VCM, delta=1e-9)
+        # judged 10 ns before the CLK rising edge at which RUN rises
+        self.assertAlmostEqual(wakes[0].judged_at, 9e-6 - 10e-9, delta=3e-9)
+
+    def test_missing_node(self):
+        lines = self.lines(0.58)
+        with self.assertRaisesRegex(ValueError, "no column"):
+            settle.held_levels(table(lines), 9e-6, {"gpb1": ("v(xdut.xint1.xota.gpb)", "v(xdut.vcm)")})
+
+    def test_nothing_to_read(self):
+        with self.assertRaisesRegex(ValueError, "no held levels"):
+            settle.held_levels(table(self.lines(0.58)), 9e-6, {})
+
+    def test_largest_in_either_order(self):
+        first = {"gpa1": 0.1200, "gpb1": 0.1210, "gpa2": 0.0900}
+        second = {"gpa1": 0.1203, "gpb1": 0.1200, "gpa2": 0.0901}
+        for one, other in ((first, second), (second, first)):
+            name, size = settle.largest_difference(one, other)
+            self.assertEqual(name, "gpb1")
+            self.assertAlmostEqual(size, 1e-3, delta=1e-12)
+        name, size = settle.largest_difference({"a": 0.0, "b": 0.5e-3}, {"a": 2e-3, "b": 0.0})
+        self.assertEqual((name, round(size, 9)), ("a", 2e-3))
+
+    def test_mismatched_or_garbled_levels(self):
+        for first, second in (({"a": 0.1}, {"b": 0.1}), ({}, {}), ({"a": 0.1}, {"a": math.nan})):
+            with self.subTest(first=first, second=second):
+                with self.assertRaises(ValueError):
+                    settle.largest_difference(first, second)
+
+
+class Changes(unittest.TestCase):
+
+    def lines(self, first, second):
+        def drifting(rate):
+            return lambda time: 0.5 + rate * time
+        return {"v(a)": drifting(first), "v(b)": drifting(second)}
+
+    def test_largest_in_either_order(self):
+        # 10 and 30 V/s over 50 us: 0.5 and 1.5 mV
+        for first, second, name in ((10.0, 30.0, "v(b)"), (30.0, 10.0, "v(a)")):
+            lines = self.lines(first, second)
+            found, size = settle.largest_change(table(lines), list(lines), 20e-6, 70e-6)
+            self.assertEqual(found, name)
+            self.assertAlmostEqual(size, 1.5e-3, delta=1e-9)
+
+    def test_against_ground(self):
+        lines = {"v(xdut.vcm)": steady(VCM), "v(xdut.xint1.xota.vgate)": steady(0.58)}
+        levels = settle.held_levels(table(lines), 30e-6, {"vgate1": ("v(xdut.xint1.xota.vgate)", None)})
+        self.assertAlmostEqual(levels["vgate1"], 0.58, delta=1e-9)
+
+    def test_outside_or_missing(self):
+        lines = self.lines(10.0, 30.0)
+        with self.assertRaisesRegex(ValueError, "does not cover"):
+            settle.largest_change(table(lines), list(lines), 20e-6, 2e-3)
+        with self.assertRaisesRegex(ValueError, "no column"):
+            settle.largest_change(table(lines), ["v(c)"], 20e-6, 70e-6)
+        with self.assertRaisesRegex(ValueError, "no nodes"):
+            settle.largest_change(table(lines), [], 20e-6, 70e-6)
+
+    def test_garbled_node(self):
+        lines = {"v(a)": lambda time: np.where(time > 60e-6, np.nan, 0.5)}
+        with self.assertRaisesRegex(ValueError, "not numbers"):
+            settle.largest_change(table(lines), ["v(a)"], 20e-6, 70e-6)
+
+
 if __name__ == "__main__":
     unittest.main()
