@@ -44,11 +44,11 @@ sim: rtl layout
 crossings: rtl layout
 	$(PYTHON) crossings/run.py
 
-# the same conversion after four power-down histories, at fast and slow, outside CI
-# (SCHEMATIC=--schematic while the drawn integrator 1 lags its netlist)
+# the same conversion after four power-down histories, and the levels in power-down, at fast and
+# slow, outside CI (SCHEMATIC=--schematic while the drawn integrator 1 lags its netlist)
 repeat: rtl layout
 	for corner in fast slow; do \
-		signoff sim repeat/flocdc.toml repeat --corner $$corner $(SCHEMATIC) --out build/signoff/repeat-$$corner || exit 1; \
+		signoff sim repeat/flocdc.toml repeat asleep --corner $$corner $(SCHEMATIC) --out build/signoff/repeat-$$corner || exit 1; \
 	done
 
 clean:

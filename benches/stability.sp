@@ -38,8 +38,11 @@ binputs inputs vssa v = (v(gate) + v(xint1.inn)) / 2
 bservo servo vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 lservo servo sum 1e12
 lhold vcm xint1.inn 1e12
-bga ga vssa v = v(xint1.xota.vgate) + v(gate) - v(vcm)
-bgb gb vssa v = v(xint1.xota.vgate) + v(xint1.inn) - v(vcm)
+* The refresh level exists only while REF and ON are high. Outside reset it is taken from a copy
+* of the OTA held in that state (inputs at Vcm, outputs joined as in reset).
+xwake vdda vssa vcm vcm wake wake wake wake vbp vbn vcn vdda vssa vdda vssa ota1
+bga ga vssa v = (v(rst) > v(vdda) / 2 ? v(xint1.xota.vgate) : v(xwake.vgate)) + v(gate) - v(vcm)
+bgb gb vssa v = (v(rst) > v(vdda) / 2 ? v(xint1.xota.vgate) : v(xwake.vgate)) + v(xint1.inn) - v(vcm)
 lga ga xint1.xota.gpa 1e12
 lgb gb xint1.xota.gpb 1e12
 
@@ -107,8 +110,9 @@ bservop servop vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 bservon servon vssa v = (v(outp) - v(outn)) / 2 + v(vcm)
 lservop servop sump 1e12
 lservon servon sumn 1e12
-bga ga vssa v = v(xint2.xota.vgate) + v(gatep) - v(vcm)
-bgb gb vssa v = v(xint2.xota.vgate) + v(gaten) - v(vcm)
+xwake vdda vssa vcm vcm wake wake wake wake vbp vbn vcn vdda vssa vdda vssa ota2
+bga ga vssa v = (v(rst) > v(vdda) / 2 ? v(xint2.xota.vgate) : v(xwake.vgate)) + v(gatep) - v(vcm)
+bgb gb vssa v = (v(rst) > v(vdda) / 2 ? v(xint2.xota.vgate) : v(xwake.vgate)) + v(gaten) - v(vcm)
 lga ga xint2.xota.gpa 1e12
 lgb gb xint2.xota.gpb 1e12
 
