@@ -10,6 +10,9 @@ floating node.
 
 Fix: each of these benches now takes the refresh level from a copy of the OTA held in its wake
 state (REF and ON high, inputs at Vcm, outputs joined). In the stability bench's reset cases the
-OTA refreshes its own gates, so there the held level is its own VGATE. Pointing every case at
-the copy, reset included, left OTA1's reset case at an operating point with both outputs at
-1.15 V and Vcm at 0.17 V.
+OTA refreshes its own gates, so there the held level is its own VGATE. OTA2's cases and OTA1's
+integrate and hold cases then met their rows at typical again.
+
+Still open: OTA1's reset case finds an operating point with both outputs at 1.15 V and Vcm at
+0.17 V, with the copy's VGATE or the OTA's own as the held level, and a nodeset on Vcm, the
+outputs and VGATE led to the same point. Main's cells give 77.1 degrees there.
