@@ -22,8 +22,8 @@ VDYN dyns 0 pwl(0 0 0.2u {dynpd*vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor between the excitation and CX
-* The excitation steps 60 ns after each CLK edge, rising in phase 2.
-VEXC excs 0 pulse(0 {vdd} 2.06u 10n 10n 990n 2u)
+* The excitation steps with STEP, 162 ns after CLK falls and 93 ns after it rises.
+VEXC excs 0 pulse(0 {vdd} 2.157u 10n 10n 921n 2u)
 REXC excs exc 100
 CSENSE exc cx {cx}
 CPAD cx 0 0.2p
