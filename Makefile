@@ -40,9 +40,11 @@ test: rtl unit layout
 sim: rtl layout
 	signoff sim signoff/flocdc.toml $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+# each block's shortest bench at the crossings of the ranges, outside CI
+# signoff's table lands in build/crossings/spec/table.md; doc/crossings.md keeps a copy with its commit.
+CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
 crossings: rtl layout
-	$(PYTHON) crossings/run.py
+	signoff sim crossings/flocdc.toml comparator phases gain startup powerdown --corner $(CROSSINGS) -j 2 --out build/crossings
 
 clean:
 	rm -rf build

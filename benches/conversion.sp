@@ -22,8 +22,8 @@ VDYN dyns 0 pwl(0 0 0.2u {dynpd*vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor between the excitation and CX
-* The excitation steps with STEP, 162 ns after CLK falls and 93 ns after it rises.
-VEXC excs 0 pulse(0 {vdd} 2.157u 10n 10n 921n 2u)
+* The excitation steps with STEP, 155 ns after CLK falls and 93 ns after it rises.
+VEXC excs 0 pulse(0 {vdd} 2.15u 10n 10n 928n 2u)
 REXC excs exc 100
 CSENSE exc cx {cx}
 CPAD cx 0 0.2p

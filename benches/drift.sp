@@ -20,8 +20,8 @@ rrun runs run 1k
 vdyn dyns 0 {vdd}
 rdyn dyns dynpd 1k
 
-* sensor, excitation with STEP, 162 ns after CLK falls and 93 ns after it rises
-vexc excs 0 pulse(0 {vdd} 2.157u 10n 10n 921n 2u)
+* sensor, excitation with STEP, 155 ns after CLK falls and 93 ns after it rises
+vexc excs 0 pulse(0 {vdd} 2.15u 10n 10n 928n 2u)
 rexc excs exc 100
 csense exc cx 1.3p
 cpad cx 0 0.2p

@@ -21,7 +21,7 @@ VDYN dyns 0 pwl(0 0 0.2u {vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor at mid-scale
-VEXC excs 0 pulse(0 {vdd} 2.157u 10n 10n 921n 2u)
+VEXC excs 0 pulse(0 {vdd} 2.15u 10n 10n 928n 2u)
 REXC excs exc 100
 CSENSE exc cx 1.3p
 CPAD cx 0 0.2p

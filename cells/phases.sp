@@ -18,15 +18,16 @@ XMSTBP STB CLK VDDA VDDA sg13_lv_pmos w=0.3u l=0.2u ng=1 as=0.102p ad=0.102p ps=
 * stay short-channel: long-channel ones kept the delays symmetric over the corners, but a whole
 * conversion at typical then stopped with "timestep too small" at a CLK rise.
 
-* first stage, about 30 ns after CLK rises and 100 ns after it falls
+* first stage, about 30 ns after CLK rises and 95 ns after it falls
 * The long falling delay lets OTA1 turn fully on (its NMOS starving gate takes up to 60 ns at slow)
-* before P1 opens Chold and the top plates. A PMOS charges the ramp while CLK is high, so the rising
-* delay stays short and phase 2 keeps at least 0.9 us.
+* before P1 opens Chold and the top plates. A PMOS from CLK charges the ramp while CLK is high, so
+* the rising delay stays short and phase 2 keeps at least 0.9 us. Both the ramp's charge and its
+* discharge go through CLK, on the controller's supply, as in the other stages.
 XRA CLK RAMPA VSSA rppd w=0.5u l=1100u  ; 572k
-XCA RAMPA VSSA cap_cmim w=10u l=10u  ; 150 fF
-XMAUP RAMPA STB VDDA VDDA sg13_lv_pmos w=0.15u l=3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, sets the 30 ns rising delay
-XMSAN SENSEA RAMPA VSSA VSSA sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; low threshold, late on the falling ramp
-XMSAP SENSEA RAMPA VDDA VDDA sg13_lv_pmos w=0.15u l=0.2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XCA RAMPA VSSA cap_cmim w=9u l=9u  ; 120 fF
+XMAUP RAMPA STB CLK VDDA sg13_lv_pmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, sets the 30 ns rising delay
+XMSAN SENSEA RAMPA VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; low threshold, late on the falling ramp
+XMSAP SENSEA RAMPA VDDA VDDA sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, limits the crowbar current on the slow ramp
 XMDAN DELAYA SENSEA VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDAP DELAYA SENSEA VDDA VDDA sg13_lv_pmos w=0.6u l=0.2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
