@@ -43,8 +43,9 @@ sim: rtl layout
 # each block's shortest bench at the crossings of the ranges, outside CI
 # signoff's table lands in build/crossings/spec/table.md; doc/crossings.md keeps a copy with its commit.
 CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
+CROSSINGS_JOBS ?= 2
 crossings: rtl layout
-	signoff sim crossings/flocdc.toml comparator phases gain startup powerdown --corner $(CROSSINGS) -j 2 --out build/crossings
+	signoff sim crossings/flocdc.toml comparator phases gain startup powerdown --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings
 
 clean:
 	rm -rf build
