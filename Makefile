@@ -40,9 +40,12 @@ test: rtl unit layout
 sim: rtl layout
 	signoff sim signoff/flocdc.toml $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
+# each block's shortest bench at the crossings of the ranges, outside CI
+# signoff's table lands in build/crossings/spec/table.md; doc/crossings.md keeps a copy with its commit.
+CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
+CROSSINGS_JOBS ?= 2
 crossings: rtl layout
-	$(PYTHON) crossings/run.py
+	signoff sim crossings/flocdc.toml comparator phases gain startup powerdown --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings
 
 # the same conversion after four power-down histories, and the levels in power-down, at fast and
 # slow, outside CI (SCHEMATIC=--schematic while the drawn integrator 1 lags its netlist)
