@@ -2,93 +2,119 @@
 
 ![int1 layout](int1-layout.png)
 
-Integrator 1 (`cells/int1.sp` with OTA1 from `cells/ota1.sp`) is drawn by `layout/int1.py`, a
-KLayout script that places the kit's SG13_dev PCells one at a time and wires them with straight
-metal. `make layout` writes `build/gds/int1.gds`, and `make layout-picture` redraws the picture
-above with `layout/int1_png.py`. Nothing in the layout is drawn by hand, and no GDS is committed.
+Integrator 1 (`cells/int1.sp`, with OTA1 from `cells/ota1.sp`) is drawn by `layout/int1.py`. The
+script places the kit's SG13_dev PCells one at a time at fixed coordinates and draws every wire as
+a straight piece of metal whose position is written in the script. `make layout` writes
+`build/gds/int1.gds` and `make layout-picture` redraws the picture above. No GDS is committed.
+
+The cell is 310 um wide and 153 um tall (47,546 um² as signoff measures it).
 
 ## Floorplan
 
-Every device sits in one of two rows, above and below a horizontal routing channel of Metal4
-tracks, one track a net. The upper row holds the Cref, Coff and Cped unit array, the two PMOS
-gate coupling capacitors, the PMOS section in its own NWell, and two of the four Cint units. The
-lower row holds Chold, the dummy load, the two bias capacitors, the two rhigh resistors, the NMOS
-section and the other two Cint units. Each device terminal reaches its track by one straight
-riser: Metal3 from the upper row, Metal5 from the lower row, so risers from the two rows never
-meet. The script stops with a list if two risers of one layer come closer than 0.7 um.
+The signal runs from left to right along the upper half of the cell:
 
-The tracks run from VSSA (bottom edge of the channel) to VDDA (top edge). Phases, reset and
-bottom-plate nets sit next to VSSA, then the bias nets, then TOP, SUM, INN, INP, GPA, GPB, OUTN
-and OUTP, each between grounded shield tracks, and OTA1's inner nets last. The shields are tied
-to VSSA by a Metal3 strap at the left end. Every port is labelled on its own track at the left
-end, with the schematic's name (REFDNB has no device in the schematic and gets a labelled stub).
+1. The bottom-plate drivers sit on the left edge, next to the lines they drive.
+2. The Cref, Coff and Cped unit array gathers its top plates into TOP at its right side.
+3. The switch column takes TOP from the array and hands SUM on to Cint1. Its lower part holds the
+   INN, output and refresh switches.
+4. The OTA1 core has the NMOS input pair on top, then the NMOS cascodes, the PMOS cascodes and the
+   PMOS input pair. The CMFB pair, the GN and CR devices and the starving-gate drivers stand in a
+   strip on its right.
+5. The four Cint1 units (2 x 2) sit against the core's outputs on the right.
 
-## Devices
+Below the array are Chold, the output dummy load CDUM and the two gate coupling capacitors, CPB
+under CPA. Below Cint1 are the spare region and the circuit that makes VGATE and VCASP (R1, R2,
+CGATE, CCASP, MDG, MDC, MKG and MKC).
 
-The IHP MOS PCells draw bare gate fingers, so the script adds a poly bar over the fingers with
-one contact at its right end. Sources are joined on Metal1 below the active area and drains on
-Metal2 across its middle. The input pairs and the cascodes of OTA1 are split into units:
+Metal1 and Metal2 stay inside the devices. Between devices we route Metal3 vertically and Metal4
+horizontally, and use Metal5 and TopMetal1 only for capacitor plates, SUM, INP, INN and the gate
+nodes GPA and GPB. The supply rails run along the bottom edge on Metal4.
+
+## Clocks
+
+Each clock enters at the bottom edge and climbs a straight Metal3 lane to its gates. Every device
+that a clock drives stands on that clock's lane, so no clock turns a corner. The top-plate
+switches are drawn upside down, with their gates towards the lane and their TOP and SUM terminals
+above, so that no clock crosses TOP or SUM anywhere. The lanes are, from left to right, P1B, P1,
+P2, P2B, RST and RSTB. REFDN, STEP and STEPB enter at the left edge and reach only the drivers.
+
+GPA and GPB leave CPA and CPB on Metal5 and cross the lanes at right angles over a grounded Metal4
+plate, so a clock edge does not reach the floating PMOS gates.
+
+## Matching
+
+The four matched pairs of OTA1 are drawn as single-finger units in a row:
 
 | pair | pattern | unit |
 | --- | --- | --- |
-| MPIA, MPIB | D A B B A D | 16u/2u, ng=2 |
-| MPCA, MPCB | A B B A | 16u/2u, ng=2 |
-| MNIA, MNIB | D A B B A D | 36u/4u, ng=4 |
-| MNCA, MNCB | A B B A | 30u/2u, ng=4 |
+| MNIA, MNIB | D A B B A D | 36u/4u |
+| MNCA, MNCB | A B B A | 30u/2u |
+| MPCA, MPCB | A B B A | 16u/2u |
+| MPIA, MPIB | D A B B A D | 16u/2u |
 
-D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
-and in the middle of each pair, and every 15 um among the other devices. R1 and R2 are drawn as
-five and ten rhigh segments in series (22 um and 19 um long).
+D is a dummy unit at the same pitch, with gate and both diffusions shorted on Metal1 to its rail.
+The substrate and well ties run as a row under and over each group, the same for every unit. The
+cascode units stand exactly above each other, so OUTN and OUTP are straight Metal3 pieces from the
+PMOS drains to the NMOS drains. The schematic keeps its own finger counts; LVS compares the merged
+widths.
 
-Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) around a common centroid, with
-Cped in the middle and every Cref and Coff unit mirrored through it:
+Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) on a common centroid, with Cped in
+the middle and every Cref and Coff unit mirrored through it:
 
     R O R O R
     O R P R O
     R O R O R
 
-A ring of twenty dummy units surrounds them, each with its top plate shorted to its own bottom
-plate. Each row's top plates are joined on TopMetal1, and the bottom plates reach Metal4 lines in
-the gap to the right of their column.
+A ring of twenty dummy units surrounds them. Each dummy's top plate is tied to its own bottom
+plate, and that plate to VSSA. Every unit, dummy or not, drops its bottom plate with one via at the
+same place under its own plate onto a Metal4 line for its net, and those lines run under the
+plates, where the plate shields them from TOP. The active top plates are joined on TopMetal1 along
+each row and between the rows at column 5, and TOP leaves between rows 2 and 3 on Metal4, under the
+dummy column.
 
-Cint cannot be one MIM, because a single MIM may not exceed 5625 um² (MIM.g). It is drawn as
-four 57.7 um units in parallel, which LVS merges by area into the schematic's one 115.4 um device.
-The other capacitors are single PCells.
+Cint1 is four 57.7 um units in parallel, because a single MIM may not exceed 5625 um² (MIM.g).
 
-## Results
+## Ports
 
-Run with `signoff run signoff/int1.toml` (verdict OPEN, only its phase-margin row is open):
+Every port is a labelled piece of metal on the cell edge. The loops that the testbenches break are
+joined outside the cell, so the ports of each join sit side by side.
 
-| check | result |
+| edge | ports, in order |
 | --- | --- |
-| drc (kit KLayout deck, one thread) | 0 errors |
-| lvs | match |
-| area | int1.area_um2 = 101772 (545.8 um x 186.5 um) |
-| wiring capacitance | int1.wiring_fF = 2002 |
-| planted layout fault | caught by lvs |
+| left | VSSA, VDDA (rails), REFDN, STEP, STEPB, REFDNB |
+| top | TOP, INP, VTOP, SUM |
+| bottom, switch column | VCM, P1B, P1, P2, P2B, RST, RSTB |
+| bottom, beside the core | VBP, ON, ONB, CMN, VCN, CMP, OUTP, OUTN |
+| bottom, under Cint1 | VBN |
 
-OTA1's phase margin on the extracted integrator, with bias, int2 and the comparator as
-schematics, is 72.1 deg at typical, 72.7 at slow and 71.7 at fast in the same run (the hold case
-is the worst in each), against the 60 deg of its row. signoff counts the row as met on the
-schematic only, because the bench holds blocks that are not drawn.
+SUM and INP are 4.5 um apart, OUTP is 1 um from CMP and OUTN is 4.2 um from CMN. REFDNB has no
+device in the schematic and is a labelled stub.
 
-The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
-(fF, to every other net including the rails and shields):
+## Parasitics
 
-| net | extracted | former estimate |
+From `signoff extract signoff/int1.toml int1` on commit 6b14bb8, in fF to every other net:
+
+| net | wiring | notes |
 | --- | --- | --- |
-| TOP | 128 | 50 |
-| SUM | 106 | 15 |
-| INN | 174 | 15 |
-| OUTP | 114 | 30 |
-| OUTN | 221 | 30 |
+| TOP | 36.6 | 6.94 to REFBOT, 5.42 to OFFBOT and 0.96 to PEDBOT, which is 0.87, 0.90 and 0.96 a unit |
+| SUM | 57.5 | 24.1 of it to OUTN, in parallel with Cint1 |
+| INP | 58.1 | 8.5 to INN, where the two risers run side by side |
+| INN | 78.5 | mostly Chold's and CPB's plate straps |
+| GPA, GPB | 32.1, 31.9 | |
+| OUTN, OUTP | 166.4, 40.9 | OUTN carries Cint1's bottom plates |
 
-The gate nodes GPA and GPB carry 92 and 83 fF, most of it the Metal5 bottom plates of CPA and
-CPB, whose top plates face the inputs as the schematic orders them.
+TOP couples 0.053 fF to P1 and 0.088 fF to P1B, and 0.026 fF to P2 and 0.039 fF to P2B. The
+difference of the two pairs is about 0.05 fF, or 0.06 fC a cycle at 1.2 V, about 0.2 LSB.
 
-## Changing the devices
+TOP runs 36 um on Metal4 from the array to the farthest switch, plus 31 um to its port on the top
+edge. SUM runs 63 um on TopMetal1 from the first switch to Cint1, longer than the 50 um aimed
+for, because the 46 um wide core stands between the switches and Cint1.
 
-OTA1's devices are one table at the top of the script (name, model, w, l, ng, drain, gate,
-source), so a new size or an added device is one line. The matched pairs take their units from
-the pattern in `MATCHED`, whose A count must divide ng. Switches and the integrator capacitors
-have tables of their own, and `TOP_ROW` and `BOTTOM_ROW` set which side each group goes.
+The extracted netlist holds 59 MOSFETs against 47 in the schematic: the four matched pairs are
+two units each, and the four dummies stay in it with every terminal on their rail.
+
+## Spare region
+
+A region of 40 um x 30 um is kept free for later OTA1 devices, between x = 180 and 220 um and
+y = 0 and 30 um, below Cint1 and beside the PMOS side of the core (marked "spare" in the GDS).
+Only the VGATE and VCASP lines (Metal4, y = 7.5 and 9.0 um) and the two rails cross it.
