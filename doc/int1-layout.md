@@ -118,3 +118,21 @@ two units each, and the four dummies stay in it with every terminal on their rai
 A region of 40 um x 30 um is kept free for later OTA1 devices, between x = 180 and 220 um and
 y = 0 and 30 um, below Cint1 and beside the PMOS side of the core (marked "spare" in the GDS).
 Only the VGATE and VCASP lines (Metal4, y = 7.5 and 9.0 um) and the two rails cross it.
+
+## Results
+
+`signoff run signoff/int1.toml` on commit 6731acd, with the stale pending row for the phase
+margin still listed (it is removed since):
+
+| check | result |
+| --- | --- |
+| drc (kit KLayout deck) | 0 errors |
+| lvs | match |
+| area | int1.area_um2 = 47,546 (was 101,772) |
+| wiring capacitance | int1.wiring_fF = 948 (was 2,002) |
+| planted layout fault | caught by lvs |
+| OTA1 phase margin, drawn block | 75.6 deg typ, 68.0 slow, 86.9 fast (at least 60) |
+
+The stability bench of that run holds the bias, integrator 2, OTA2 and the comparator as
+schematics around the extracted integrator 1. Its cases and their held levels are described in
+the bench itself.
