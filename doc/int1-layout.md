@@ -136,3 +136,8 @@ margin still listed (it is removed since):
 The stability bench of that run holds the bias, integrator 2, OTA2 and the comparator as
 schematics around the extracted integrator 1. Its cases and their held levels are described in
 the bench itself.
+
+With this layout, `signoff sim signoff/flocdc.toml convert3 --corner typ` on commit 50cd1f1 gave
+codes 863, 1881 and 2899 at 1.0, 1.3 and 1.6 pF (midpoint error 0 LSB), and each conversion took
+1,646 to 1,695 s of CPU on a loaded machine. The layout before it gave 905, 1926 and 2946 and
+1,840 to 2,010 s.
