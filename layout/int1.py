@@ -16,7 +16,7 @@ LAYERS = {
 }
 LEVELS = ["GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 
-WIDTH, HEIGHT = 310.0, 153.0
+WIDTH, HEIGHT = 336.0, 153.0
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -373,13 +373,13 @@ gate, outn_r, outp_rn = mos("nmos", 1, 0.13, SWITCH_X["RST"], 70.0)
 gates.append(gate)
 gate, outn_rp, outp_rp = mos("pmos", 2, 0.13, SWITCH_X["RSTB"], 70.0)
 gates.append(gate)
-gate, vgate_an, gpa_n = mos("nmos", 0.3, 0.13, SWITCH_X["RST"], 50.0)
+gate, vgate_an, gpa_n = mos("nmos", 2, 0.13, SWITCH_X["RST"], 50.0)
 gates.append(gate)
-gate, vgate_ap, gpa_p = mos("pmos", 0.3, 0.13, SWITCH_X["RSTB"], 50.0)
+gate, vgate_ap, gpa_p = mos("pmos", 2, 0.13, SWITCH_X["RSTB"], 50.0)
 gates.append(gate)
-gate, vgate_bn, gpb_n = mos("nmos", 0.3, 0.13, SWITCH_X["RST"], 30.0)
+gate, vgate_bn, gpb_n = mos("nmos", 2, 0.13, SWITCH_X["RST"], 30.0)
 gates.append(gate)
-gate, vgate_bp, gpb_p = mos("pmos", 0.3, 0.13, SWITCH_X["RSTB"], 30.0)
+gate, vgate_bp, gpb_p = mos("pmos", 2, 0.13, SWITCH_X["RSTB"], 30.0)
 gates.append(gate)
 for gate in gates:
     up(gate)
@@ -689,8 +689,6 @@ rect("TopMetal1", CINT_X + CINT_PITCH + 28.0, CINT_Y + 20.0, CINT_X + CINT_PITCH
      CINT_Y + CINT_PITCH + 22.0)
 via(181.0, OUTN_Y, "Metal4", "Metal5")
 
-# spare region for later devices of OTA1
-top.shapes(layout.layer(*LAYERS["Text"])).insert(pya.DText("spare", pya.DTrans(pya.DVector(200.0, 20.0))))
 
 
 # CDUM on the positive output, beside Chold
@@ -706,21 +704,21 @@ via(15.0, 70.0, "Metal3", "Metal5")
 
 
 # PMOS gate and cascode levels below Cint1
-r1_low, r1_high = rhigh_chain(222.0, 5.0, 110.0, 5)
+r1_low, r1_high = rhigh_chain(182.0, 5.0, 220.0, 10)
+r3_low, r3_high = rhigh_chain(222.0, 5.0, 27.5, 2)
+r4_low, r4_high = rhigh_chain(226.0, 5.0, 82.0, 4)
 r2_low, r2_high = rhigh_chain(234.0, 5.0, 190.0, 10)
 mim(255.0, 6.0, 12.0)
 mim(271.5, 6.0, 18.0)
-mkg = mos("nmos", 0.3, 1.5, 293.0, 6.0)
 mkc = mos("nmos", 0.3, 1.5, 300.0, 6.0)
-mdg = mos("pmos", 2.5, 2, 293.0, 18.0)
 mdc = mos("pmos", 2.5, 2, 300.0, 18.0)
 
-# R1 from VDDA; TAP between R1 and R2 on Metal1
+# R1 from VDDA; TAP from R1 to R2 on Metal4
 up(r1_low, "Metal4")
 rect("Metal4", r1_low[0] - 0.15, VDD_RAIL, r1_low[0] + 0.15, r1_low[1])
-rect("Metal1", r1_high[0] - 0.23, r1_high[1] - 0.13, 232.7, r1_high[1] + 0.13)
-rect("Metal1", 232.3, r2_low[1] - 0.13, 232.7, r1_high[1] + 0.13)
-rect("Metal1", 232.3, r2_low[1] - 0.13, r2_low[0] + 0.23, r2_low[1] + 0.13)
+via(r1_high[0], r1_high[1], "Metal1", "Metal4")
+via(r2_low[0], r2_low[1], "Metal1", "Metal4")
+hline(r1_high[1], r1_high[0], r2_low[0])
 
 # capacitor bottom plates on VDDA
 for x in (256.0, 273.0):
@@ -733,21 +731,12 @@ hline(9.0, 133.9, 291.5)
 via(133.9, 9.0, "Metal3", "Metal4")
 vline(133.9, 9.0, 58.0)
 
-# VGATE
+# VGATE on to the wake devices
 rect("TopMetal1", 264.0, 11.18, 269.82, 12.82)
 via(269.0, 12.0, "Metal3", "TopMetal1")
 vline(269.0, 7.5, 12.0)
 via(269.0, 7.5, "Metal3", "Metal4")
-hline(12.0, 269.0, mdg[0][0])
-drop(mkg[2], 12.0)
-up(mdg[2], "Metal4")
-up(mdg[0], "Metal4")
-hline(22.0, mdg[2][0], mdg[0][0])
-rect("Metal4", mdg[2][0] - 0.15, mdg[2][1], mdg[2][0] + 0.15, 22.15)
-rect("Metal4", mdg[0][0] - 0.15, mdg[0][1], mdg[0][0] + 0.15, 22.15)
-via(mdg[0][0], mdg[0][1], "Metal3", "Metal4")
-vline(mdg[0][0], 12.0, mdg[0][1])
-via(mdg[0][0], 12.0, "Metal3", "Metal4")
+hline(12.0, 269.0, 296.0)
 
 # VCASP
 rect("TopMetal1", 286.0, 13.18, 292.32, 14.82)
@@ -766,36 +755,106 @@ vline(mdc[0][0], 14.0, mdc[0][1])
 via(mdc[0][0], 14.0, "Metal3", "Metal4")
 
 # VBN
-up(mkg[0], "Metal4")
 up(mkc[0], "Metal4")
-hline(8.2, mkg[0][0], 304.5)
-rect("Metal4", mkg[0][0] - 0.15, 6.63, mkg[0][0] + 0.15, 8.35)
+hline(8.2, mkc[0][0], 304.5)
 rect("Metal4", mkc[0][0] - 0.15, 6.63, mkc[0][0] + 0.15, 8.35)
 via(304.5, 8.2, "Metal3", "Metal4")
 vline(304.5, 0.0, 8.2)
 label("VBN", 304.5, 0.5, "Metal3.pin")
 
-# TAP and FOOT
-via(232.5, 10.5, "Metal1", "Metal4")
-hline(10.5, 232.5, mdg[1][0])
-drop(mdg[1], 10.5)
+# FOOT
 up(r2_high)
 vline(r2_high[0], r2_high[1], 16.0)
 via(r2_high[0], 16.0, "Metal3", "Metal4")
 hline(16.0, r2_high[0], mdc[1][0])
 drop(mdc[1], 16.0)
 
-# VSSA under the sinks, VDDA to the well
-rect("Metal1", 292.0, 5.35, 300.4, 5.65)
+# VSSA under the sink, VDDA to the well
+rect("Metal1", 297.4, 5.35, 300.4, 5.65)
 ptap(297.4, 5.2)
 via(297.8, 5.5, "Metal1", "Metal3")
 vline(297.8, VSS_RAIL, 5.5)
 via(297.8, VSS_RAIL, "Metal3", "Metal4")
-rect("NWell", 292.0, 16.8, 307.4, 22.6)
+rect("NWell", 298.0, 16.8, 307.4, 22.6)
 ntap(305.5, 18.0)
 via(306.0, 18.5, "Metal1", "Metal3")
 vline(306.0, VDD_RAIL, 18.5)
 via(306.0, VDD_RAIL, "Metal3", "Metal4")
+
+
+# wake branches and power-down levels, right of Cint1: NMOS row, a channel of Metal4 tracks, and
+# the PMOS row mirrored above it so that every pin reaches its track on one straight Metal3 piece
+TRACKS = ["RST", "GSW", "GSINK", "CSW", "CSINK", "VBN", "ON", "ONB", "VGATE", "VCASP",
+          "RSTB", "HEADON", "PCMID", "HEAD", "TAPG", "FOOTW", "VDDA"]
+TRACK_Y = {net: 24.0 + 0.8 * index for index, net in enumerate(TRACKS)}
+pins = {net: [] for net in TRACKS}
+
+WAKE_N, WAKE_P = 12.0, 39.0
+for model, w, l, x, gate_net, strap_net, middle_net in (
+        ("nmos", 1, 0.13, 310.0, "RST", "GSW", "VGATE"),
+        ("nmos", 1, 0.13, 313.0, "ON", "GSW", "GSINK"),
+        ("nmos", 1, 0.13, 316.0, "ONB", "VSSA", "GSW"),
+        ("nmos", 1, 0.13, 319.0, "RST", "CSW", "VCASP"),
+        ("nmos", 1, 0.13, 322.0, "ON", "CSW", "CSINK"),
+        ("nmos", 2.4, 1.5, 325.0, "VBN", "VSSA", "GSINK"),
+        ("nmos", 1.5, 1.5, 329.3, "VBN", "VSSA", "CSINK"),
+        ("pmos", 0.5, 0.13, 310.0, "RSTB", "VDDA", "PCMID"),
+        ("pmos", 0.5, 0.13, 313.0, "ON", "PCMID", "VCASP"),
+        ("pmos", 8, 0.3, 315.83, "ONB", "VDDA", "HEADON"),
+        ("pmos", 8, 0.13, 319.3, "RSTB", "HEADON", "HEAD"),
+        ("pmos", 20, 2, 322.5, "VGATE", "TAPG", "VGATE"),
+        ("pmos", 12.5, 2, 328.0, "VCASP", "FOOTW", "VCASP")):
+    device = mos(model, w, l, x, WAKE_N if model == "nmos" else WAKE_P, mirror=model == "pmos")
+    for pin, net in zip(device, (gate_net, strap_net, middle_net)):
+        if net == "VSSA":
+            up(pin)
+            vline(pin[0], VSS_RAIL, pin[1])
+            via(pin[0], VSS_RAIL, "Metal3", "Metal4")
+            ptap(pin[0] - 0.39, 9.6)
+            up((pin[0], 9.99, "Metal1"))
+        else:
+            pins[net].append(pin)
+
+# lines that enter the channel from the left
+pins["RST"].append((LANE["RST"], TRACK_Y["RST"], "Metal3"))
+pins["ONB"].append((170.49, TRACK_Y["ONB"], "Metal3"))
+hline(8.2, 169.9, 177.8)
+via(177.8, 8.2, "Metal3", "Metal4")
+vline(177.8, 8.2, TRACK_Y["ON"])
+pins["ON"].append((177.8, TRACK_Y["ON"], "Metal3"))
+
+# RSTB and the resistor ends stay below Cint1 up to the channel, then rise to their tracks
+for net, line, rise, starts in (("RSTB", 24.8, 299.0, [(LANE["RSTB"], 24.8, "Metal3")]),
+                                ("HEAD", 25.6, 300.0, [r3_low, r4_low]),
+                                ("TAPG", 26.4, 301.0, [r3_high]),
+                                ("FOOTW", 27.2, 302.0, [r4_high])):
+    for pin in starts:
+        drop(pin, line)
+    hline(line, min(pin[0] for pin in starts), rise)
+    via(rise, line, "Metal3", "Metal4")
+    vline(rise, line, TRACK_Y[net])
+    pins[net].append((rise, TRACK_Y[net], "Metal3"))
+
+via(296.0, 12.0, "Metal3", "Metal4")
+vline(296.0, 12.0, TRACK_Y["VGATE"])
+pins["VGATE"].append((296.0, TRACK_Y["VGATE"], "Metal3"))
+via(297.5, 14.0, "Metal3", "Metal4")
+vline(297.5, 14.0, TRACK_Y["VCASP"])
+pins["VCASP"].append((297.5, TRACK_Y["VCASP"], "Metal3"))
+vline(304.5, 8.2, TRACK_Y["VBN"])
+pins["VBN"].append((304.5, TRACK_Y["VBN"], "Metal3"))
+vline(306.0, 18.5, TRACK_Y["VDDA"])
+pins["VDDA"].append((306.0, TRACK_Y["VDDA"], "Metal3"))
+
+# PMOS well and its tie
+rect("NWell", 309.0, 38.0, 333.5, 60.6)
+ntap(329.0, 53.5)
+pins["VDDA"].append((329.5, 54.0, "Metal1"))
+
+for net, net_pins in pins.items():
+    for pin in net_pins:
+        drop(pin, TRACK_Y[net])
+    hline(TRACK_Y[net], min(pin[0] for pin in net_pins), max(pin[0] for pin in net_pins))
 
 print(f"int1: {WIDTH:.1f} x {HEIGHT:.1f} um")
 layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/int1.gds")
