@@ -7,7 +7,7 @@ script places the kit's SG13_dev PCells one at a time at fixed coordinates and d
 a straight piece of metal whose position is written in the script. `make layout` writes
 `build/gds/int1.gds` and `make layout-picture` redraws the picture above. No GDS is committed.
 
-The cell is 310 um wide and 153 um tall (47,546 um² as signoff measures it).
+The cell is 336 um wide and 153 um tall (51,532 um² as signoff measures it on commit e9df4e6).
 
 ## Floorplan
 
@@ -23,8 +23,8 @@ The signal runs from left to right along the upper half of the cell:
 5. The four Cint1 units (2 x 2) sit against the core's outputs on the right.
 
 Below the array are Chold, the output dummy load CDUM and the two gate coupling capacitors, CPB
-under CPA. Below Cint1 are the spare region and the circuit that makes VGATE and VCASP (R1, R2,
-CGATE, CCASP, MDG, MDC, MKG and MKC).
+under CPA. Below Cint1 is the circuit that makes VCASP (R1, R2, CGATE, CCASP, MDC and MKC), and
+right of Cint1 stand OTA1's wake and power-down devices.
 
 Metal1 and Metal2 stay inside the devices. Between devices we route Metal3 vertically and Metal4
 horizontally, and use Metal5 and TopMetal1 only for capacitor plates, SUM, INP, INN and the gate
@@ -33,7 +33,8 @@ nodes GPA and GPB. The supply rails run along the bottom edge on Metal4.
 ## Clocks
 
 Each clock enters at the bottom edge and climbs a straight Metal3 lane to its gates. Every device
-that a clock drives stands on that clock's lane, so no clock turns a corner. The top-plate
+that a clock drives stands on that clock's lane, so no clock turns a corner. The one exception is
+the wake circuit, which takes RST and RSTB off their lanes on Metal4 at y = 24.0 and 24.8 um. The top-plate
 switches are drawn upside down, with their gates towards the lane and their TOP and SUM terminals
 above, so that no clock crosses TOP or SUM anywhere. The lanes are, from left to right, P1B, P1,
 P2, P2B, RST and RSTB. REFDN, STEP and STEPB enter at the left edge and reach only the drivers.
@@ -85,7 +86,7 @@ joined outside the cell, so the ports of each join sit side by side.
 | top | TOP, INP, VTOP, SUM |
 | bottom, switch column | VCM, P1B, P1, P2, P2B, RST, RSTB |
 | bottom, beside the core | VBP, ON, ONB, CMN, VCN, CMP, OUTP, OUTN |
-| bottom, under Cint1 | VBN |
+| bottom, right of Cint1 | VBN |
 
 SUM and INP are 4.5 um apart, OUTP is 1 um from CMP and OUTN is 4.2 um from CMN. REFDNB has no
 device in the schematic and is a labelled stub.
@@ -110,16 +111,41 @@ TOP runs 36 um on Metal4 from the array to the farthest switch, plus 31 um to it
 edge. SUM runs 63 um on TopMetal1 from the first switch to Cint1, longer than the 50 um aimed
 for, because the 46 um wide core stands between the switches and Cint1.
 
-The extracted netlist holds 59 MOSFETs against 47 in the schematic: the four matched pairs are
-two units each, and the four dummies stay in it with every terminal on their rail.
+On commit e9df4e6 the extracted netlist holds 70 MOSFETs against 58 in the schematic: the four
+matched pairs are two units each, and the four dummies stay in it with every terminal on their
+rail. The wake devices are drawn as one finger each whatever their finger count in the schematic,
+so they add 11 devices and no more.
 
-## Spare region
+## Wake and power-down devices
 
-A region of 40 um x 30 um is kept free for later OTA1 devices, between x = 180 and 220 um and
-y = 0 and 30 um, below Cint1 and beside the PMOS side of the core (marked "spare" in the GDS).
-Only the VGATE and VCASP lines (Metal4, y = 7.5 and 9.0 um) and the two rails cross it.
+OTA1's wake branches set VGATE and VCASP while REF and ON are both high, and its power-down devices
+hold VGATE at ground and VCASP at VDDA while the macro sleeps. We had kept a 40 um x 30 um region
+below Cint1 for them, but the wake needs two more rhigh strips and a 20 um PMOS, so the cell grew by
+26 um to the right instead. The region now holds R1, which doubled to 220 um (ten 22 um segments).
+
+The resistors stand in one row under Cint1: R1, then R3 (two segments) and R4 (four), then R2. TAP
+joins R1 to R2 on Metal4 at y = 4.7 um. The transistors sit right of Cint1 in two rows with a
+channel of Metal4 tracks between them, at 0.8 um pitch from y = 24 um:
+
+| row | devices, left to right |
+| --- | --- |
+| NMOS, y = 12 um | MKR, MKN, MCG, MKRC, MKNC, MKG, MKCW |
+| PMOS, y = 39 um, mirrored | MPC1, MPC2, MHO, MHR, MDG, MDCW |
+
+Every pin reaches its track on one straight piece of Metal3. The nets of the NMOS row alone take
+the lower tracks and those of the PMOS row alone the upper ones, with ON, ONB, VGATE and VCASP in
+between, so no NMOS riser meets a PMOS one. The three VSSA sources drop straight to the rail, each
+over its own substrate tie. RST, ON, ONB, RSTB, HEAD, TAPG and FOOTW arrive from the left below
+y = 31 um, so none of them runs under Cint1, and the last four rise to their tracks just right of
+Cint1. In the extraction of commit e9df4e6 RSTB couples 0.18 fF to OUTN and ONB 3.2 fF.
+
+The four refresh switches in the switch column are 2 um wide, on the same lanes as before.
 
 ## Results
+
+`signoff run signoff/int1.toml --only drc,lvs -j 1` on commit e9df4e6, with the wake devices,
+gives 0 DRC errors and an LVS match (87 devices and 26 ports), and the planted layout fault still
+fails LVS. The rest of this section predates the wake devices.
 
 `signoff run signoff/int1.toml` on commit 6731acd, with the stale pending row for the phase
 margin still listed (it is removed since):
