@@ -72,8 +72,12 @@ lu2p u2p vcm 1e12
 lu2n u2n vcm 1e12
 xcmp vdda vssa outp outn u2p u2n trk trkb vssa bit bitb comparator
 * OTA2 is off here and its coupled gates only load its inputs, so they sit at Vcm through 1e12 H.
-lg2a vcm xint2.xota.gpa 1e12
-lg2b vcm xint2.xota.gpb 1e12
+* In the reset case OTA2's power-down clamp holds them at ground through its refresh switches, and
+* a tie to Vcm there pulled Vcm down to 0.17 V, so rhold cuts it as it cuts OTA1's gate sources.
+rg2a vcm g2ah {rhold}
+rg2b vcm g2bh {rhold}
+lg2a g2ah xint2.xota.gpa 1e12
+lg2b g2bh xint2.xota.gpb 1e12
 
 * The left plates of Cs2 float in phase 1, so each follows its side of U1 through 1e12 H, as
 * the plates do in operation. The sources are ideal and draw nothing from U1.
