@@ -112,15 +112,6 @@ benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core 
 whole `.ci/run` took 3,982 s (66 minutes) of wall time on 8 cores and ended SIGNOFF OPEN for
 both flocdc and int1.
 
-An earlier `.ci/run`, on a clean clone of commit d8badbc, ended SIGNOFF FAIL for flocdc. That
-commit added two wake-time circuits: copies of OTA1's gate-level tap, so the split gates are
-refreshed at their running level (VGATE had been 90 mV high when the wake ended at typical), and
-a second Vcm replica that runs only in the wake. wake-up was then met at every corner (8.002 us,
-every line within 0.6% of its settled value when RUN rose), and convert3 gave 882 / 1903 / 2924
-(typ), 586 / 1511 / 2440 (slow) and 1244 / 2375 / 3505 (fast) with midpoint errors of 0, 2 and
-0.5 LSB. The supply current, however, read 16.041 uA against 16 uA, so both circuits were
-reverted and wait on the branch `wake-additions`.
-
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
