@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all rtl layout layout-picture convert3 unit test sim crossings repeat clean
+.PHONY: all rtl layout layout-picture convert3 unit test sim crossings clean
 
 all: rtl
 
@@ -40,19 +40,9 @@ test: rtl unit layout
 sim: rtl layout
 	signoff sim signoff/flocdc.toml $(BENCH) --corner $(CORNER)
 
-# each block's shortest bench at the crossings of the ranges, outside CI
-# signoff's table lands in build/crossings/spec/table.md; doc/crossings.md keeps a copy with its commit.
-CROSSINGS := slow,fast_low,ss_bcs,ff_wcs
-CROSSINGS_JOBS ?= 2
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.md
 crossings: rtl layout
-	signoff sim crossings/flocdc.toml comparator phases gain startup powerdown --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/crossings
-
-# the same conversion after four power-down histories, and the levels in power-down, at fast and
-# slow, outside CI (SCHEMATIC=--schematic while the drawn integrator 1 lags its netlist)
-repeat: rtl layout
-	for corner in fast slow; do \
-		signoff sim repeat/flocdc.toml repeat asleep --corner $$corner $(SCHEMATIC) --out build/signoff/repeat-$$corner || exit 1; \
-	done
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build

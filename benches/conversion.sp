@@ -2,12 +2,6 @@
 .include ../cells/flocdc.sp
 .param cx=1.3p
 .param dynpd=1
-* START rises at tstart and, after a reset pulse at tabort, again at trestart; the defaults leave
-* both beyond the end of the run
-.param tstart=40.3u
-.param tabort=1
-.param trestart=1
-.param tstop=310u
 
 .model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
 
@@ -20,20 +14,16 @@ VDDD vddd 0 pwl(0 0 0.2u {vddd})
 * clock and controls through their source impedances
 VCLK clks 0 pulse(0 {vddd} 1u 2n 2n 998n 2u)
 RCLK clks clk 200
-VRST rsts rstpulse pwl(0 0 0.5u 0 0.502u {vddd})
-VABORT rstpulse 0 pwl(0 0 {tabort} 0 {tabort+2n} {-vddd} {tabort+100n} {-vddd} {tabort+102n} 0)
+VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
 RRST rsts rst_n 1k
-* START comes after 40 us of power-down, long after every node has reached its power-down level,
-* so the code does not depend on how long the macro slept.
-VSTART starts 0 pwl(0 0 {tstart} 0 {tstart+2n} {vddd} {tstart+2u} {vddd} {tstart+2.002u} 0
-+ {trestart} 0 {trestart+2n} {vddd} {trestart+2u} {vddd} {trestart+2.002u} 0)
+VSTART starts 0 pwl(0 0 2.3u 0 2.302u {vddd} 4.3u {vddd} 4.302u 0)
 RSTART starts start 1k
 VDYN dyns 0 pwl(0 0 0.2u {dynpd*vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor between the excitation and CX
-* The excitation steps with STEP, 155 ns after CLK falls and 93 ns after it rises.
-VEXC excs 0 pulse(0 {vdd} 2.15u 10n 10n 928n 2u)
+* The excitation steps 60 ns after each CLK edge, rising in phase 2.
+VEXC excs 0 pulse(0 {vdd} 2.06u 10n 10n 990n 2u)
 REXC excs exc 100
 CSENSE exc cx {cx}
 CPAD cx 0 0.2p
@@ -59,13 +49,12 @@ CL1 code1 0 20f
 CL0 code0 0 20f
 
 .option method=gear reltol=1e-4
-* Steps stay under 5 ns. With 20 ns steps through the quiet half-cycles, whole conversions stopped
-* at a later clock edge on a solution that ngspice found to be NaN ('timestep too small').
-.tran 2n {tstop} 0 5n
 .control
 set num_threads=1
 save v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
-run
+* Steps stay under 5 ns. With 20 ns steps through the quiet half-cycles, whole conversions stopped
+* at a later clock edge on a solution that ngspice found to be NaN ('timestep too small').
+tran 2n 272u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)

@@ -14,7 +14,7 @@ POINTS = [("1p0", "1.0p", 1.0), ("1p3", "1.3p", 1.3), ("1p6", "1.6p", 1.6)]
 
 def main():
     points = [(f"cx_{label}", f"flocdc conversion at Cx = {cx}F", {"cx": cx, "dynpd": 1}) for label, cx, _ in POINTS]
-    settings, results = simulate.conversions("convert3", ROOT, points)
+    _, results = simulate.conversions("convert3", ROOT, points)
 
     codes = {label: results[f"cx_{label}"].code for label, _, _ in POINTS}
     caps = [cap for _, _, cap in POINTS]
@@ -22,10 +22,6 @@ def main():
         print(f"code_{label} = {codes[label]}")
     print(f"midpoint_error_lsb = {linearity.midpoint_error_lsb(caps, list(codes.values())):.3f}")
     print(f"span_error_pct = {linearity.span_error_pct(codes['1p0'], codes['1p6']):.3f}")
-    for label, _, _ in POINTS:
-        early, late = simulate.asleep_currents(results[f"cx_{label}"], settings.vddd)
-        print(f"idd_pd_early_na_{label} = {early * 1e9:.2f}")
-        print(f"idd_pd_late_na_{label} = {late * 1e9:.2f}")
     for label, _, _ in POINTS:
         print(f"cpu_s_{label} = {results[f'cx_{label}'].cpu_s:.1f}")
 

@@ -29,9 +29,6 @@ def main():
     print(f"code_on = {on.code}")
     print(f"code_off = {off.code}")
     print(f"dynpd_code_delta_lsb = {abs(on.code - off.code)}")
-    early, late = simulate.asleep_currents(on, settings.vddd)
-    print(f"idd_pd_early_na = {early * 1e9:.2f}")
-    print(f"idd_pd_late_na = {late * 1e9:.2f}")
     print(f"cpu_s_on = {on.cpu_s:.1f}")
     print(f"cpu_s_off = {off.cpu_s:.1f}")
 

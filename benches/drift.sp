@@ -20,8 +20,8 @@ rrun runs run 1k
 vdyn dyns 0 {vdd}
 rdyn dyns dynpd 1k
 
-* sensor, excitation with STEP, 155 ns after CLK falls and 93 ns after it rises
-vexc excs 0 pulse(0 {vdd} 2.15u 10n 10n 928n 2u)
+* sensor, excitation 60 ns after each CLK edge
+vexc excs 0 pulse(0 {vdd} 2.06u 10n 10n 990n 2u)
 rexc excs exc 100
 csense exc cx 1.3p
 cpad cx 0 0.2p
@@ -52,8 +52,10 @@ save v(sum1) v(xint1.inn) v(u1p) v(u1n)
 tran 2n 263.1u 0 5n
 
 * samples at the end of every conversion phase 2, where Cs2 and the comparator hold take U1
-echo "* drift samples: cycle, SUM1 - INN, U1, U1 - 2 (SUM1 - U1N), all in V" > drift.txt
 let n = 128
+let ground = vector(n)
+let u1 = vector(n)
+let error = vector(n)
 let k = 0
 while k < n
   let t = 9u + 2u * k - 20n
@@ -61,11 +63,31 @@ while k < n
   meas tran vn find v(xint1.inn) at=$&t
   meas tran vp1 find v(u1p) at=$&t
   meas tran vn1 find v(u1n) at=$&t
-  let ground = vs - vn
-  let u1 = vp1 - vn1
-  let error = (vp1 - vn1) - 2 * (vs - vn1)
-  echo "driftsample $&k $&ground $&u1 $&error" >> drift.txt
+  let ground[k] = vs - vn
+  let u1[k] = vp1 - vn1
+  let error[k] = (vp1 - vn1) - 2 * (vs - vn1)
   let k = k + 1
 end
+
+* drift: the last 16 samples against samples 5 to 20, so the signal ripple averages out
+let early = mean(ground[4, 19])
+let late = mean(ground[112, 127])
+let drift = abs(late - early) * 1e3
+let offset = mean(ground) * 1e3
+echo "summing_node_mv = $&offset"
+echo "sum_drift_mv = $&drift"
+
+* U1 against twice the voltage over Cint1
+* A part of the error in proportion to U1 only scales the second integrator's input, so it is
+* fitted out and printed as a gain error; the rest is the tracking error.
+let du = u1 - mean(u1)
+let de = error - mean(error)
+let slope = mean(du * de) / mean(du * du)
+let rest = de - slope * du
+let u1_gain_error = slope * 100
+let u1_error = vecmax(abs(rest)) * 1e3
+echo "u1_gain_error_pct = $&u1_gain_error"
+echo "u1_error_mv = $&u1_error"
 .endc
+
 .end

@@ -57,7 +57,7 @@ CWTRKB trkb 0 5f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save i(vdda) v(vdda) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(step) v(refdn) v(stb) v(trk) v(ota1on) v(ota2on) v(rst)
+save v(vdda) v(clk) v(p1) v(p1b) v(p2) v(p2b) v(step) v(refdn) v(stb) v(trk) v(ota1on) v(ota2on) v(rst)
 tran 0.2n 25u 0 2n
 meas tran supply find v(vdda) at=0.5u
 let half = supply/2
@@ -111,19 +111,11 @@ meas tran o1on when v(ota1on)=half rise=1 from=11.9u to=12.5u
 meas tran o1off when v(ota1on)=half fall=1 from=12.9u to=13.5u
 meas tran o2on when v(ota2on)=half rise=1 from=12.9u to=13.5u
 meas tran o2off when v(ota2on)=half fall=1 from=13.9u to=14.5u
-meas tran f3p1 when v(p1)=half fall=1 from=13.9u to=14.5u
+meas tran f3stb when v(stb)=half rise=1 from=13.9u to=14.5u
 let ota1_lead_ns = (f1p2 - o1on) * 1e9
 let ota1_hold_ns = (o1off - r1p2) * 1e9
 let ota2_lead_ns = (r1p1 - o2on) * 1e9
-let ota2_hold_ns = (o2off - f3p1) * 1e9
-
-* OTA1 fully on before P1 opens Chold, and the length of phase 2
-let ota1_wake_ns = (f1p1 - o1on) * 1e9
-let phase2_ns = (r1p2 - f1p2) * 1e9
-
-* supply current while running, DYN_PD high, the comparator's included
-meas tran idd avg i(vdda) from=11u to=15u
-let idd_ua = -idd * 1e6
+let ota2_hold_ns = (o2off - f3stb) * 1e9
 
 * static levels: power-down, wake, running, and both OTAs on with DYN_PD low
 meas tran pdo1 find v(ota1on) at=2.9u
@@ -140,6 +132,6 @@ let enable_errors = enable_errors + (runrst gt (0.2*supply)) + (idle1 gt (0.2*su
 let enable_errors = enable_errors + (lowo1 lt (0.8*supply)) + (lowo2 lt (0.8*supply)) + (idleref gt (0.2*supply))
 
 print nonoverlap_ns stb_ns stb_to_trk_ns step_rise_ns step_fall_ns refdn_skew_ns
-print ota1_lead_ns ota1_hold_ns ota2_lead_ns ota2_hold_ns ota1_wake_ns phase2_ns idd_ua enable_errors
+print ota1_lead_ns ota1_hold_ns ota2_lead_ns ota2_hold_ns enable_errors
 .endc
 .end

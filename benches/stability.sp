@@ -1,33 +1,27 @@
 * flocdc stability: differential and common-mode loop gain of OTA1 and OTA2 in their integrator networks
 .option method=gear reltol=1e-4
 
-* The configuration that judges the drawn integrator 1 lists it alone, so the blocks around it come
-* from their schematics here. Where they are listed cells, signoff drops these copies.
-.include ../cells/bias.sp
-.include ../cells/ota2.sp
-.include ../cells/int2.sp
-.include ../cells/comparator.sp
-
-* supply, fed from the corner's level
 vdda vdda 0 {vdd}
 
 * integrator 1 around OTA1
 * The differential loop is broken between the summing node SUM and the INP gate, and the
-* common-mode loop between the outputs and the CMFB gates CMP and CMN.
+* common-mode loop between the outputs and the CMFB gates CMP and CMN. Because Cint1 and the
+* top plates give the summing node no DC path, LSERVO (1e12 H, open above 1 Hz) ties it to a
+* dependent source that sits at Vcm when the outputs are balanced, so the operating point is the
+* integrating one with both outputs at the OTA's own common mode.
 .subckt int1_loop vdda vssa p1 p1b p2 p2b rst rstb trk trkb dfwd dret dcur cfwd cret ccur
-+ cx=1p dac=0 cac=0 dic=0 cic=0 level=0.5 rhold=1
++ cx=1p dac=0 cac=0 dic=0 cic=0
 xbias vdda vssa vdda vssa vbp vbn vbp2 vbn2 vcp vcn vcm vtop bias
 xint1 vdda vssa top vcm vtop outp outn cmp cmn sum gate vbp vbn vcn p1 p1b p2 p2b vssa vdda vssa vdda
 + rst rstb vdda vssa int1
 
-* loop breaks, where the stimulus goes in
+* loop breaks
 vdiff gate sum dc 0 ac {dac}
 idiff vssa gate dc 0 ac {dic}
 vcmp cmp outp dc 0 ac {cac}
 vcmn cmn outn dc 0 ac {cac}
 icmp vssa cmp dc 0 ac {cic}
 icmn vssa cmn dc 0 ac {cic}
-* read-outs of both sides of each break, for the loop gain
 edfwd dfwd vssa gate vssa 1
 edret dret vssa sum vssa 1
 bdcur dcur vssa v = i(vdiff)
@@ -35,27 +29,21 @@ bccur ccur vssa v = (i(vcmp) + i(vcmn)) / 2
 bcfwd cfwd vssa v = (v(cmp) + v(cmn)) / 2
 bcret cret vssa v = (v(outp) + v(outn)) / 2
 binputs inputs vssa v = (v(gate) + v(xint1.inn)) / 2
-* VGATE read out, for the wake level of the split gates
-bvgate vgate vssa v = v(xint1.xota.vgate)
 
 * DC paths, open at AC
-* The summing node has no DC path while it integrates or holds, so it is tied through 1e12 H to
-* a source at Vcm plus half the output difference, which is where the integrator leaves it.
+* The summing node has no DC path while it integrates or holds, so LSERVO (1e12 H) ties it to a
+* source at Vcm plus half the output difference. INN and the PMOS gates keep their charge,
+* so they are held through 1e12 H as well: INN at Vcm, each PMOS gate at its refreshed level
+* plus the move of its input since the refresh.
 bservo servo vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 lservo servo sum 1e12
-* INN sits on Chold at the Vcm it sampled, so it is held there through 1e12 H.
 lhold vcm xint1.inn 1e12
-* Out of reset the PMOS gates float on their coupling capacitors at the level the wake left,
-* plus the move of their input since then, so they are held there through 1e12 H. In reset the
-* refresh switches drive them, and rhold=1e15 cuts these sources off.
-bga ga vssa v = {level} + v(gate) - v(vcm)
-bgb gb vssa v = {level} + v(xint1.inn) - v(vcm)
-rga ga gah {rhold}
-rgb gb gbh {rhold}
-lga gah xint1.xota.gpa 1e12
-lgb gbh xint1.xota.gpb 1e12
+bga ga vssa v = v(xint1.xota.vgate) + v(gate) - v(vcm)
+bgb gb vssa v = v(xint1.xota.vgate) + v(xint1.inn) - v(vcm)
+lga ga xint1.xota.gpa 1e12
+lgb gb xint1.xota.gpb 1e12
 
-* sensor and pad on the top plates, their bottom plates at rest
+* sensor and pad on the top plates, bottom plates at rest
 csensor top vssa {cx}
 cpad top vssa 0.2p
 cwcx top vssa 60f
@@ -71,13 +59,8 @@ ls2n s2n vcm 1e12
 lu2p u2p vcm 1e12
 lu2n u2n vcm 1e12
 xcmp vdda vssa outp outn u2p u2n trk trkb vssa bit bitb comparator
-* OTA2 is off here and its coupled gates only load its inputs, so they sit at Vcm through 1e12 H.
-* In the reset case OTA2's power-down clamp holds them at ground through its refresh switches, and
-* a tie to Vcm there pulled Vcm down to 0.17 V, so rhold cuts it as it cuts OTA1's gate sources.
-rg2a vcm g2ah {rhold}
-rg2b vcm g2bh {rhold}
-lg2a g2ah xint2.xota.gpa 1e12
-lg2b g2bh xint2.xota.gpb 1e12
+lg2a vcm xint2.xota.gpa 1e12
+lg2b vcm xint2.xota.gpb 1e12
 
 * The left plates of Cs2 float in phase 1, so each follows its side of U1 through 1e12 H, as
 * the plates do in operation. The sources are ideal and draw nothing from U1.
@@ -97,12 +80,12 @@ lholdn outn xcmp.holdn 1e12
 * antiphase. Each summing node gets its own 1e12 H path to a source at Vcm plus half the output
 * difference, which is the integrating operating point with the inputs at Vcm.
 .subckt int2_loop vdda vssa p1 p1b p2 p2b rst rstb dfwd dret dcur cfwd cret ccur
-+ dac=0 cac=0 dic=0 cic=0 level=0.5 rhold=1
++ dac=0 cac=0 dic=0 cic=0
 xbias vdda vssa vdda vssa vbp1 vbn1 vbp vbn vcp vcn vcm vtop bias
 xint2 vdda vssa u1p u1n vcm outp outn cmp cmn sump sumn gatep gaten vbp vbn vcn p1 p1b p2 p2b
 + rst rstb vdda vssa int2
 
-* loop breaks, where the stimulus goes in
+* loop breaks
 vdiffp gatep sump dc 0 ac {dac}
 vdiffn gaten sumn dc 0 ac {dac} 180
 idiffp vssa gatep dc 0 ac {dic}
@@ -111,7 +94,6 @@ vcmp cmp outp dc 0 ac {cac}
 vcmn cmn outn dc 0 ac {cac}
 icmp vssa cmp dc 0 ac {cic}
 icmn vssa cmn dc 0 ac {cic}
-* read-outs of both sides of each break, for the loop gain
 edfwd dfwd vssa gatep gaten 1
 edret dret vssa sump sumn 1
 bdcur dcur vssa v = (i(vdiffp) - i(vdiffn)) / 2
@@ -119,28 +101,21 @@ bccur ccur vssa v = (i(vcmp) + i(vcmn)) / 2
 bcfwd cfwd vssa v = (v(cmp) + v(cmn)) / 2
 bcret cret vssa v = (v(outp) + v(outn)) / 2
 binputs inputs vssa v = (v(gatep) + v(gaten)) / 2
-* VGATE read out, for the wake level of the split gates
-bvgate vgate vssa v = v(xint2.xota.vgate)
 
 * DC paths, open at AC
-* Each summing node is tied through 1e12 H to Vcm plus half the output difference, where the
-* integrator leaves it.
 bservop servop vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 bservon servon vssa v = (v(outp) - v(outn)) / 2 + v(vcm)
 lservop servop sump 1e12
 lservon servon sumn 1e12
-* The coupled PMOS gates are held at the wake level plus their input's move, as in int1_loop.
-bga ga vssa v = {level} + v(gatep) - v(vcm)
-bgb gb vssa v = {level} + v(gaten) - v(vcm)
-rga ga gah {rhold}
-rgb gb gbh {rhold}
-lga gah xint2.xota.gpa 1e12
-lgb gbh xint2.xota.gpb 1e12
+bga ga vssa v = v(xint2.xota.vgate) + v(gatep) - v(vcm)
+bgb gb vssa v = v(xint2.xota.vgate) + v(gaten) - v(vcm)
+lga ga xint2.xota.gpa 1e12
+lgb gb xint2.xota.gpb 1e12
 
 * integrator 1 outputs as the source of U1, held at Vcm through the OTA's output resistance
+* The left plates of Cs2 float in phase 1 and follow U1 through 1e12 H.
 ru1p vcm u1p 10meg
 ru1n vcm u1n 10meg
-* The left plates of Cs2 float in phase 1 and follow U1 through 1e12 H.
 lleftp u1p xint2.ap 1e12
 lleftn u1n xint2.an 1e12
 
@@ -151,215 +126,183 @@ xcmp vdda vssa vcm vcm outp outn vssa vdda vssa bit bitb comparator
 * cases, one per run
 * Each case is simulated alone, because the operating point of all twelve together does not
 * converge and the transient fallback cannot settle through the 1e12 H paths.
-* Ports after the supplies: P1 P1B P2 P2B RST RSTB, then TRK TRKB for integrator 1. In reset and
-* wake the clock gate holds P1 high, P2 low and TRK high.
+* Ports after the supplies: P1 P1B P2 P2B RST RSTB, then TRK TRKB for integrator 1. Reset is
+* taken with the clock stopped, so P2 and TRK are high as well.
 * Every case has two copies, one driven by a voltage and one by a current at the break, and the
 * loop gain is combined from both (Middlebrook's double injection). Voltage injection alone is not
 * enough here, because the input gates of OTA1 load the summing node with about as much
 * capacitance as the node has to ground in the hold phase.
-* LEVEL is the split gates' level out of reset. The control block sets it from VGATE in the reset
-* case and moves it by the wake requirement, 1 mV, either way.
-.param which=1 level=0.5
+.param which=1
 
 * Leave gminsteps and srcsteps at their defaults. Setting them swaps ngspice's dynamic gmin
 * stepping for the older stepping, which failed in every case here.
 .if (which == 1)
 xota1_integrate_cx1p0 vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ fwd_ota1_integrate_cx1p0 ret_ota1_integrate_cx1p0 spare1 spare2 spare3 spare4 int1_loop cx=1.0p level={level} dac=1
++ fwd_ota1_integrate_cx1p0 ret_ota1_integrate_cx1p0 spare1 spare2 spare3 spare4 int1_loop cx=1.0p dac=1
 xota1_integrate_cx1p0_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare5 spare6 cur_ota1_integrate_cx1p0 spare7 spare8 spare9 int1_loop cx=1.0p level={level} dic=1
++ spare5 spare6 cur_ota1_integrate_cx1p0 spare7 spare8 spare9 int1_loop cx=1.0p dic=1
 .endif
 .if (which == 2)
 xota1_integrate_cx1p6 vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ fwd_ota1_integrate_cx1p6 ret_ota1_integrate_cx1p6 spare10 spare11 spare12 spare13 int1_loop cx=1.6p level={level} dac=1
++ fwd_ota1_integrate_cx1p6 ret_ota1_integrate_cx1p6 spare10 spare11 spare12 spare13 int1_loop cx=1.6p dac=1
 xota1_integrate_cx1p6_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare14 spare15 cur_ota1_integrate_cx1p6 spare16 spare17 spare18 int1_loop cx=1.6p level={level} dic=1
++ spare14 spare15 cur_ota1_integrate_cx1p6 spare16 spare17 spare18 int1_loop cx=1.6p dic=1
 .endif
 .if (which == 3)
 xota1_hold vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ fwd_ota1_hold ret_ota1_hold spare19 spare20 spare21 spare22 int1_loop cx=1.0p level={level} dac=1
++ fwd_ota1_hold ret_ota1_hold spare19 spare20 spare21 spare22 int1_loop cx=1.0p dac=1
 xota1_hold_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ spare23 spare24 cur_ota1_hold spare25 spare26 spare27 int1_loop cx=1.0p level={level} dic=1
++ spare23 spare24 cur_ota1_hold spare25 spare26 spare27 int1_loop cx=1.0p dic=1
 .endif
 .if (which == 4)
 xota1_integrate_cx1p0_cm vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare28 spare29 spare30 fwd_ota1_integrate_cx1p0_cm ret_ota1_integrate_cx1p0_cm spare31 int1_loop cx=1.0p level={level} cac=1
++ spare28 spare29 spare30 fwd_ota1_integrate_cx1p0_cm ret_ota1_integrate_cx1p0_cm spare31 int1_loop cx=1.0p cac=1
 xota1_integrate_cx1p0_cm_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare32 spare33 spare34 spare35 spare36 cur_ota1_integrate_cx1p0_cm int1_loop cx=1.0p level={level} cic=1
++ spare32 spare33 spare34 spare35 spare36 cur_ota1_integrate_cx1p0_cm int1_loop cx=1.0p cic=1
 .endif
 .if (which == 5)
 xota1_integrate_cx1p6_cm vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare37 spare38 spare39 fwd_ota1_integrate_cx1p6_cm ret_ota1_integrate_cx1p6_cm spare40 int1_loop cx=1.6p level={level} cac=1
++ spare37 spare38 spare39 fwd_ota1_integrate_cx1p6_cm ret_ota1_integrate_cx1p6_cm spare40 int1_loop cx=1.6p cac=1
 xota1_integrate_cx1p6_cm_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare41 spare42 spare43 spare44 spare45 cur_ota1_integrate_cx1p6_cm int1_loop cx=1.6p level={level} cic=1
++ spare41 spare42 spare43 spare44 spare45 cur_ota1_integrate_cx1p6_cm int1_loop cx=1.6p cic=1
 .endif
 .if (which == 6)
 xota1_hold_cm vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ spare46 spare47 spare48 fwd_ota1_hold_cm ret_ota1_hold_cm spare49 int1_loop cx=1.0p level={level} cac=1
++ spare46 spare47 spare48 fwd_ota1_hold_cm ret_ota1_hold_cm spare49 int1_loop cx=1.0p cac=1
 xota1_hold_cm_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ spare50 spare51 spare52 spare53 spare54 cur_ota1_hold_cm int1_loop cx=1.0p level={level} cic=1
++ spare50 spare51 spare52 spare53 spare54 cur_ota1_hold_cm int1_loop cx=1.0p cic=1
 .endif
 .if (which == 7)
-xota1_reset_cm vdda 0 vdda 0 0 vdda vdda 0 vdda 0
-+ spare55 spare56 spare57 fwd_ota1_reset_cm ret_ota1_reset_cm spare58 int1_loop cx=1.0p rhold=1e15 cac=1
-xota1_reset_cm_current vdda 0 vdda 0 0 vdda vdda 0 vdda 0
-+ spare59 spare60 spare61 spare62 spare63 cur_ota1_reset_cm int1_loop cx=1.0p rhold=1e15 cic=1
+xota1_reset_cm vdda 0 0 vdda vdda 0 vdda 0 vdda 0
++ spare55 spare56 spare57 fwd_ota1_reset_cm ret_ota1_reset_cm spare58 int1_loop cx=1.0p cac=1
+xota1_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0 vdda 0
++ spare59 spare60 spare61 spare62 spare63 cur_ota1_reset_cm int1_loop cx=1.0p cic=1
 .endif
 .if (which == 8)
 xota2_integrate vdda 0 vdda 0 0 vdda 0 vdda
-+ fwd_ota2_integrate ret_ota2_integrate spare64 spare65 spare66 spare67 int2_loop level={level} dac=1
++ fwd_ota2_integrate ret_ota2_integrate spare64 spare65 spare66 spare67 int2_loop dac=1
 xota2_integrate_current vdda 0 vdda 0 0 vdda 0 vdda
-+ spare68 spare69 cur_ota2_integrate spare70 spare71 spare72 int2_loop level={level} dic=1
++ spare68 spare69 cur_ota2_integrate spare70 spare71 spare72 int2_loop dic=1
 .endif
 .if (which == 9)
 xota2_hold vdda 0 0 vdda vdda 0 0 vdda
-+ fwd_ota2_hold ret_ota2_hold spare73 spare74 spare75 spare76 int2_loop level={level} dac=1
++ fwd_ota2_hold ret_ota2_hold spare73 spare74 spare75 spare76 int2_loop dac=1
 xota2_hold_current vdda 0 0 vdda vdda 0 0 vdda
-+ spare77 spare78 cur_ota2_hold spare79 spare80 spare81 int2_loop level={level} dic=1
++ spare77 spare78 cur_ota2_hold spare79 spare80 spare81 int2_loop dic=1
 .endif
 .if (which == 10)
 xota2_integrate_cm vdda 0 vdda 0 0 vdda 0 vdda
-+ spare82 spare83 spare84 fwd_ota2_integrate_cm ret_ota2_integrate_cm spare85 int2_loop level={level} cac=1
++ spare82 spare83 spare84 fwd_ota2_integrate_cm ret_ota2_integrate_cm spare85 int2_loop cac=1
 xota2_integrate_cm_current vdda 0 vdda 0 0 vdda 0 vdda
-+ spare86 spare87 spare88 spare89 spare90 cur_ota2_integrate_cm int2_loop level={level} cic=1
++ spare86 spare87 spare88 spare89 spare90 cur_ota2_integrate_cm int2_loop cic=1
 .endif
 .if (which == 11)
 xota2_hold_cm vdda 0 0 vdda vdda 0 0 vdda
-+ spare91 spare92 spare93 fwd_ota2_hold_cm ret_ota2_hold_cm spare94 int2_loop level={level} cac=1
++ spare91 spare92 spare93 fwd_ota2_hold_cm ret_ota2_hold_cm spare94 int2_loop cac=1
 xota2_hold_cm_current vdda 0 0 vdda vdda 0 0 vdda
-+ spare95 spare96 spare97 spare98 spare99 cur_ota2_hold_cm int2_loop level={level} cic=1
++ spare95 spare96 spare97 spare98 spare99 cur_ota2_hold_cm int2_loop cic=1
 .endif
 .if (which == 12)
-xota2_reset_cm vdda 0 vdda 0 0 vdda vdda 0
-+ spare100 spare101 spare102 fwd_ota2_reset_cm ret_ota2_reset_cm spare103 int2_loop rhold=1e15 cac=1
-xota2_reset_cm_current vdda 0 vdda 0 0 vdda vdda 0
-+ spare104 spare105 spare106 spare107 spare108 cur_ota2_reset_cm int2_loop rhold=1e15 cic=1
+xota2_reset_cm vdda 0 0 vdda vdda 0 vdda 0
++ spare100 spare101 spare102 fwd_ota2_reset_cm ret_ota2_reset_cm spare103 int2_loop cac=1
+xota2_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0
++ spare104 spare105 spare106 spare107 spare108 cur_ota2_reset_cm int2_loop cic=1
 .endif
 
 .control
 set names = ( ota1_integrate_cx1p0 ota1_integrate_cx1p6 ota1_hold ota1_integrate_cx1p0_cm ota1_integrate_cx1p6_cm ota1_hold_cm ota1_reset_cm ota2_integrate ota2_hold ota2_integrate_cm ota2_hold_cm ota2_reset_cm )
 set figures = ( ota1_pm_deg ota1_cm_pm_deg ota2_pm_deg ota2_cm_pm_deg )
 set last = ( 3 7 9 12 )
-set held = ( 1 1 1 1 1 1 0 1 1 1 1 0 )
 set group = 1
 set worst = 1000
 set failed = 0
 
-* split-gate level out of a long wake
-* The reset cases have REF and ON high, so their VGATE is where a long wake settles.
-alterparam which = 7
-reset
-op
-let level = v(xota1_reset_cm.vgate)
-set level1 = "$&level"
-alterparam which = 12
-reset
-op
-let level = v(xota2_reset_cm.vgate)
-set level2 = "$&level"
-echo "wake level of the OTA1 gates $level1 V, of the OTA2 gates $level2 V"
-
 foreach index 1 2 3 4 5 6 7 8 9 10 11 12
   set case = $names[$index]
-  if $held[$index] = 1
-    set offsets = ( -0.001 0 0.001 )
-  else
-    set offsets = ( 0 )
+  alterparam which = $index
+  reset
+
+  * operating point
+  * A transient fallback leaves the 1e12 H paths open, so the point is checked, not trusted.
+  op
+  let outp = v(x{$case}.outp)
+  let outn = v(x{$case}.outn)
+  let inputs = v(x{$case}.inputs)
+  let vcm = v(x{$case}.vcm)
+  echo "$case operating point: outputs $&outp $&outn V, inputs $&inputs V, vcm $&vcm V"
+  set good = 1
+  if abs(outp - outn) > 0.05 | abs(inputs - vcm) > 0.02 | outp < 0.3 | outp > 0.9
+    set good = 0
   end
-  if $index < 8
-    set base = "$level1"
-  else
-    set base = "$level2"
-  end
 
-  foreach offset $offsets
-    let gatelevel = $base + ($offset)
-    set gatelevel = "$&gatelevel"
-    alterparam which = $index
-    alterparam level = $gatelevel
-    reset
+  * loop gain from both injections
+  ac dec 50 10 10g
+  let f = real(frequency)
+  let n = length(f)
+  let tv = -v(ret_{$case}) / v(fwd_{$case})
+  let ti = v(cur_{$case}) / (1 - v(cur_{$case}))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
 
-    * operating point
-    * A transient fallback leaves the 1e12 H paths open, so the point is checked, not trusted.
-    op
-    let outp = v(x{$case}.outp)
-    let outn = v(x{$case}.outn)
-    let inputs = v(x{$case}.inputs)
-    let vcm = v(x{$case}.vcm)
-    echo "$case, gates $offset V off the wake level: outputs $&outp $&outn V, inputs $&inputs V, vcm $&vcm V"
-    set good = 1
-    if abs(outp - outn) > 0.05 | abs(inputs - vcm) > 0.02 | outp < 0.3 | outp > 0.9
-      set good = 0
-    end
-
-    * loop gain from both injections
-    ac dec 25 10 10g
-    let f = real(frequency)
-    let n = length(f)
-    let tv = -v(ret_{$case}) / v(fwd_{$case})
-    let ti = v(cur_{$case}) / (1 - v(cur_{$case}))
-    let t = (tv * ti - 1) / (tv + ti + 2)
-    let tdb = db(t)
-    let tph = cph(t) * 180 / pi
-
-    * margin at every 0 dB crossing, the smallest kept
-    let margin = 1000
-    let crossing = 0
-    let k = 1
-    while k < n
-      if (tdb[k-1] >= 0 & tdb[k] < 0) | (tdb[k-1] < 0 & tdb[k] >= 0)
-        let x = tdb[k-1] / (tdb[k-1] - tdb[k])
-        let crossing = exp(ln(f[k-1]) + x * ln(f[k] / f[k-1]))
-        let here = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
-        if here < margin
-          let margin = here
-        end
+  * margin at every 0 dB crossing, the smallest kept
+  let margin = 1000
+  let crossing = 0
+  let k = 1
+  while k < n
+    if (tdb[k-1] >= 0 & tdb[k] < 0) | (tdb[k-1] < 0 & tdb[k] >= 0)
+      let x = tdb[k-1] / (tdb[k-1] - tdb[k])
+      let crossing = exp(ln(f[k-1]) + x * ln(f[k] / f[k-1]))
+      let here = 180 + tph[k-1] + x * (tph[k] - tph[k-1])
+      if here < margin
+        let margin = here
       end
+    end
+    let k = k + 1
+  end
+
+  * low-frequency loop gain
+  * The 1e12 H paths and the bias lines bend the loop gain below about 100 Hz, so the figure
+  * is the plateau, taken as the peak below the crossover (or over the sweep without one).
+  let top = n - 1
+  if crossing > 0
+    let top = length(f[0, 0]) - 1
+    let k = 0
+    while f[k] < crossing
+      let top = k
       let k = k + 1
     end
+  end
+  let gain = vecmax(tdb[0, top])
 
-    * low-frequency loop gain
-    * The 1e12 H paths and the bias lines bend the loop gain below about 100 Hz, so the figure
-    * is the plateau, taken as the peak below the crossover (or over the sweep without one).
-    let top = n - 1
+  * A case that cannot be measured fails its group: a wrong operating point, no crossover, or
+  * a common-mode loop gain under 30 dB sets the group's figure to 0.
+  set cm = 0
+  if $index > 3 & $index < 8
+    set cm = 1
+  end
+  if $index > 9
+    set cm = 1
+  end
+  if $good = 0
+    echo "$case: operating point is not the integrating one, the group fails"
+    set failed = 1
+  else
+    echo "{$case}_dc_gain_db = $&gain"
     if crossing > 0
-      let top = length(f[0, 0]) - 1
-      let k = 0
-      while f[k] < crossing
-        let top = k
-        let k = k + 1
+      let ugf = crossing / 1e6
+      echo "{$case}_pm_deg = $&margin"
+      echo "{$case}_ugf_mhz = $&ugf"
+      if margin < $worst
+        set worst = "$&margin"
       end
-    end
-    let gain = vecmax(tdb[0, top])
-
-    * A case that cannot be measured fails its group: a wrong operating point, no crossover, or
-    * a common-mode loop gain under 30 dB sets the group's figure to 0.
-    set cm = 0
-    if $index > 3 & $index < 8
-      set cm = 1
-    end
-    if $index > 9
-      set cm = 1
-    end
-    if $good = 0
-      echo "$case: operating point is not the integrating one, the group fails"
-      set failed = 1
     else
-      echo "$case at $offset V: dc gain $&gain dB"
-      if crossing > 0
-        let ugf = crossing / 1e6
-        echo "$case at $offset V: margin $&margin deg at $&ugf MHz"
-        if margin < $worst
-          set worst = "$&margin"
-        end
-      else
-        echo "$case: no 0 dB crossing from 10 Hz to 10 GHz, the group fails"
-        set failed = 1
-      end
-      if $cm = 1 & gain < 30
-        echo "$case: common-mode loop gain under 30 dB, the group fails"
-        set failed = 1
-      end
+      echo "$case: no 0 dB crossing from 10 Hz to 10 GHz, the group fails"
+      set failed = 1
+    end
+    if $cm = 1 & gain < 30
+      echo "$case: common-mode loop gain under 30 dB, the group fails"
+      set failed = 1
     end
   end
 

@@ -253,108 +253,3 @@ cases A1 to A4. The table keeps the same columns.
      - ``wakeup`` judges Vcm and the bias lines at RUN; no bench prints VGATE at RUN, which was
        read from saved waveforms
      - partly
-
-Review of the corners landing
------------------------------
-
-Commit 4ed1b56 was read again (cells, benches, the layout script, its GDS and extraction) and
-sixteen whole conversions were rerun with other stimuli. The cases and their fixes follow, with
-the same columns.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 26 8 28 24 10
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-     - Exists
-   * - 20a
-     - Slow, 1.3 pF, START after 100 us of power-down: code 4057 against 1476. In power-down
-       the refresh switches are closed, so VGATE, GPA and GPB floated together and crept to
-       0.77 V; the wake kicked them to 1.19 V and the 0.3 uA sink could not bring them back, so
-       the split gates froze at 0.93 V against a running 0.44 V.
-     - serious
-     - In power-down (REF high, ON low) VGATE and both split gates are clamped to ground and
-       VCASP to VDDA, with the wake branches cut so no diode draws current. VGATE gets a branch
-       of its own at eight times the sink current (four in OTA2) that runs only in the wake, and
-       VCASP five more copies of its branch.
-     - ``repeat`` and ``asleep`` in ``repeat/flocdc.toml`` (``make repeat``); ``convert3`` and
-       ``current`` start after 40 us of power-down
-     - repeat at fast: yes; at slow: not yet run
-   * - 20
-     - The same conversion read 1926 / 2384 (typ / fast) with START 2 us after the supply ramp
-       and 1943 / 2428 after 18 us of power-down, and +8 LSB at typ after a reset in
-       mid-conversion. 1 mV of OTA1 offset is about 10 LSB.
-     - serious
-     - The power-down clamps and the wake branches above. The wakeup bench wakes from two
-       histories at both START alignments and compares the levels the coupling capacitors hold
-       when REF falls. They still differ by up to 16 mV at slow, because Vcm is still settling
-       when the refresh ends; listed.
-     - ``wakeup`` (row wake_up); ``make repeat``
-     - yes; the row is open
-   * - 21
-     - DYN_PD moved the code by 36 LSB: Chold and the top plates left Vcm and VTOP on the edge
-       that turns OTA1 on, while its NMOS starving gate still rose for 17 to 60 ns.
-     - serious
-     - The first delay stage of the phase generator is slow on the CLK fall only, so P1 falls
-       about 95 ns after OTA1ON rises; P2, STEP and the bench excitation move with it and phase 2
-       keeps 0.9 us. The difference fell to 15 LSB. What remains is VTOP and INN still settling
-       from OTA1's turn-on when P1 falls (failure note on sampling while OTA1 wakes); listed.
-     - ``current`` (row dynpd_code_delta); ``phases``
-     - yes; the row is open
-   * - 22
-     - The layout script was a general placer and channel router: 545.8 x 186.5 um, 141 fF of
-       wiring on TOP and 115 fF on SUM, clocks coupling to TOP unequally (about 4 LSB of kick),
-       floating dummies and loop joins outside the cell.
-     - serious
-     - A hand floorplan in explicit coordinates: the unit array, the switch column, OTA1 and
-       Cint1 side by side, clocks on straight lanes that never cross TOP or SUM, dummies tied,
-       ports on the edge, single-finger matched units. 47,546 um2, 36.6 fF on TOP, TOP to each
-       clock under 0.1 fF, 59 extracted MOSFETs against 97.
-     - ``signoff run signoff/int1.toml`` (drc, lvs, pex, the layout fault); doc/int1-layout.md
-     - yes
-   * - 23
-     - The start-up row divided one bias copy by an identical copy, so a bias that never starts
-       still read 1.00.
-     - serious
-     - A project row holds the bias current within 30 % of its 9 uA design value 5 us after a
-       release and after a 10 us supply ramp, and a planted fault removes the start-up injector.
-       The fault fails the row at typ and slow; at fast the core starts from leakage within 5 us.
-     - ``startup`` (row bias_current); fault ``bias-no-start-up``
-     - yes
-   * - 24
-     - The stability reset cases put P1 low and P2 high, while the clock gate holds P1 high and
-       P2 low in reset and wake. Gain, stability and mismatch held the split gates at the live
-       VGATE, a refresh the chip does not have.
-     - serious
-     - Reset cases with P1 high, P2 low and TRK high. The split gates are held at the level an
-       operating point gives with REF and ON high, which is where a long wake settles, and at
-       1 mV either side (the wake requirement); the worst is kept.
-     - ``stability``, ``gain``, ``mismatch``
-     - yes
-   * - 25
-     - CI needs about 300 CPU-minutes, so it cannot land on two cores within 120 minutes.
-     - serious
-     - The drawn core now extracts to 59 MOSFETs instead of 97 (1,646 to 1,695 CPU-s a
-       conversion at typ against 1,840 to 2,010). No solver option was changed. Not yet enough;
-       listed.
-     - a ``.ci/run`` timed under ``taskset -c 0,1``
-     - not yet run
-   * - 26
-     - ``crossings/run.py`` ran signoff and re-parsed its tables.
-     - minor
-     - Removed. ``make crossings`` calls ``signoff sim`` itself, and doc/crossings.md copies
-       signoff's own table with its commit.
-     - ``make crossings``
-     - yes
-   * - 27
-     - The gain bench checked its +-80 mV window on OUTN only, and the drift bench compared
-       cycles 5 to 20 with 113 to 128, missing about 16 % of the drift.
-     - minor
-     - Both outputs are held to the window, and the drift compares the first 16 cycles with the
-       last 16.
-     - ``gain``, ``drift``
-     - yes

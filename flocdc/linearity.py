@@ -51,13 +51,3 @@ def span_error_pct(code_lo, code_hi):
 def inl_lsb(caps, codes):
     """Return the largest absolute endpoint error, in LSB."""
     return float(np.max(np.abs(endpoint_errors(caps, codes))))
-
-
-def spread(codes):
-    """Return the largest less the smallest of codes that should be equal, in LSB."""
-    codes = np.asarray(codes, dtype=float)
-    if codes.ndim != 1 or codes.size < 2:
-        raise ValueError("a spread needs at least two codes")
-    if not np.all(np.isfinite(codes)):
-        raise ValueError("codes must be finite")
-    return int(np.max(codes) - np.min(codes))

@@ -26,7 +26,6 @@ class Wake:
 
     start: float
     run: float
-    judged_at: float = 0.0
     at_run: dict = field(default_factory=dict)
     ripple: dict = field(default_factory=dict)
     excursion: dict = field(default_factory=dict)
@@ -109,7 +108,7 @@ def judge_wake(table, start_time, end_time, vdd, vddd, lines, pmos_lines, run, c
                              f"at least {MINIMUM_CYCLES} are needed")
         phase_ends.append(converting)
 
-    wake = Wake(start=start_time, run=run_time, judged_at=float(at_run_instant), phase_one_ends=phase_ends[1])
+    wake = Wake(start=start_time, run=run_time, phase_one_ends=phase_ends[1])
     while_converting = (time > run_time) & (time < end_time)
     clock_high = clock_values > vddd / 2
     phase_one = while_converting & clock_high
@@ -149,43 +148,3 @@ def spread(table, minuend, subtrahend, instants):
     difference = checked(table.column(minuend), minuend) - checked(table.column(subtrahend), subtrahend)
     samples = np.interp(instants, table.time, difference)
     return float(np.max(samples) - np.min(samples))
-
-
-def held_levels(table, instant, pairs):
-    """Return, for each name, the voltage from a reference node to a held gate at one instant.
-
-    A coupled gate keeps the charge on its capacitor once its refresh ends, so the level that
-    the OTA carries through the conversion is the gate less the input it is coupled to. A
-    reference of None reads the gate against ground.
-    """
-    if not pairs:
-        raise ValueError("no held levels to read")
-    levels = {}
-    for name, (gate, reference) in pairs.items():
-        difference = checked(table.column(gate), gate)
-        if reference is not None:
-            difference = difference - checked(table.column(reference), reference)
-        levels[name] = float(np.interp(instant, table.time, difference))
-    return levels
-
-
-def largest_difference(first, second):
-    """Return the name and size of the largest difference between two sets of levels."""
-    if not first or set(first) != set(second):
-        raise ValueError(f"levels {sorted(first)} and {sorted(second)} do not match")
-    differences = {name: abs(first[name] - second[name]) for name in first}
-    if not all(np.isfinite(value) for value in differences.values()):
-        raise ValueError("a held level is not a number")
-    name = max(differences, key=differences.get)
-    return name, differences[name]
-
-
-def largest_change(table, names, begin, end):
-    """Return the name and size of the largest change of any node from begin to end."""
-    if not names:
-        raise ValueError("no nodes to follow")
-    if not (table.time[0] <= begin < end <= table.time[-1]):
-        raise ValueError(f"{table.path} does not cover {begin} to {end} s")
-    before = {name: float(np.interp(begin, table.time, checked(table.column(name), name))) for name in names}
-    after = {name: float(np.interp(end, table.time, checked(table.column(name), name))) for name in names}
-    return largest_difference(before, after)

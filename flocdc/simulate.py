@@ -8,8 +8,6 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from flocdc import decode, waveform
 
 TABLE = "conversion.txt"
@@ -109,9 +107,7 @@ def deck(text, title, includes, values):
     if missing:
         raise RunError(f"no value for {', '.join(missing)}")
     for name, value in values.items():
-        text, found = parameter_line(name).subn(f".param {name}={value}", text)
-        if found != 1:
-            raise RunError(f"the body must hold exactly one line '.param {name}=...' to set it, it has {found}")
+        text = parameter_line(name).sub(f".param {name}={value}", text)
     lines = [f"* {title}"] + [f'.include "{path}"' for path in includes] + [text]
     return "\n".join(lines) + "\n"
 
@@ -271,31 +267,3 @@ def supply_current(result, vddd, supply=SUPPLY):
         return -waveform.average(table, supply, first[0], last[0])
     except ValueError as error:
         raise RunError(f"{result.name}: {error}") from None
-
-
-# power-down windows before START, each 10 us, one early and one late
-ASLEEP_EARLY = (30e-6, 20e-6)
-ASLEEP_LATE = (10e-6, 1e-6)
-
-
-def asleep_currents(result, vddd, supply=SUPPLY):
-    """Return the average supply current in an early and a late window before START rises, in amperes.
-
-    Each window is given by its distance before START. If the macro has reached its
-    power-down levels, the two agree; a current that still falls shows a node that is
-    still creeping. The late window ends 1 us before START, clear of the wake.
-    """
-    table = result.table
-    started = waveform.rising_edges(table.time, table.column("v(start)"), vddd)
-    if started.size == 0:
-        raise RunError(f"{result.name}: START never rises")
-    currents = []
-    for early, late in (ASLEEP_EARLY, ASLEEP_LATE):
-        try:
-            current = -waveform.average(table, supply, started[0] - early, started[0] - late)
-        except ValueError as error:
-            raise RunError(f"{result.name}: {error}") from None
-        if not np.isfinite(current):
-            raise RunError(f"{result.name}: the supply current before START is not a number")
-        currents.append(current)
-    return tuple(currents)

@@ -37,8 +37,7 @@ bits, code, microamps = json.loads(os.environ["FAKE_CONVERSIONS"])[f"{cx}/{dynpd
 if mode == "wrong_code":
     code += 1
 vddd = float(os.environ["SIGNOFF_VDDD"])
-period, edge, delay, asleep = 2e-6, 2e-9, 20e-9, 19
-start = 4 + asleep
+period, edge, delay, start = 2e-6, 2e-9, 20e-9, 4
 
 cycles = start + len(bits) + 3
 bitstream = [0] * cycles
@@ -49,9 +48,8 @@ loaded = [0] * start + [0] * (len(bits) - 1) + [code] * 4
 if mode == "mid_level":
     bitstream[start + 7] = 0.5
 
-# START rises in cycle 20 and is sampled at 42 us; DONE is read at 301 us and its cycle ends at 302 us.
-# The supply draws the given current from 41 to 303 us and ten times as much after it, so a wrong window
-# shows. Before START it draws 60 nA until 25 us and 90 nA from there on.
+# START rises in cycle 1 and is sampled at 4 us; DONE is read at 263 us and its cycle ends at 264 us.
+# The supply draws the given current from 3 to 265 us and ten times as much outside, so a wrong window shows.
 rows = []
 for cycle in range(cycles):
     base = cycle * period
@@ -60,12 +58,9 @@ for cycle in range(cycles):
     for offset, clock, levels in ((0, 0, before), (edge, 1, before), (delay, 1, before), (delay + edge, 1, after),
                                   (period / 2, 1, after), (period / 2 + edge, 0, after)):
         instant = base + offset
-        begun = 1 if instant >= (1.5 + asleep) * period else 0
+        begun = 1 if instant >= 1.5 * period else 0
         bus = [(levels[2] >> weight) & 1 for weight in range(12)]
-        if instant < 41e-6:
-            amps = 60e-9 if instant < 25e-6 else 90e-9
-        else:
-            amps = microamps * 1e-6 * (1 if instant <= 303e-6 else 10)
+        amps = microamps * 1e-6 * (1 if 3e-6 <= instant <= 265e-6 else 10)
         rows.append([instant] + [value * vddd for value in [clock, begun, levels[1], levels[0]] + bus] + [-amps])
 
 names = ["time", "v(clk)", "v(start)", "v(done)", "v(bs)"] + [f"v(code{index})" for index in range(12)] + ["i(vdda)"]

@@ -20,16 +20,8 @@ class Convert3(CommandBench):
             "midpoint_error_lsb = 0.500",
             "span_error_pct = 0.049",
         ])
-        self.assertEqual(lines[5:11], [
-            "idd_pd_early_na_1p0 = 60.00",
-            "idd_pd_late_na_1p0 = 90.00",
-            "idd_pd_early_na_1p3 = 60.00",
-            "idd_pd_late_na_1p3 = 90.00",
-            "idd_pd_early_na_1p6 = 60.00",
-            "idd_pd_late_na_1p6 = 90.00",
-        ])
-        self.assertEqual(len(lines), 14)
-        for label, line in zip(("1p0", "1p3", "1p6"), lines[11:]):
+        self.assertEqual(len(lines), 8)
+        for label, line in zip(("1p0", "1p3", "1p6"), lines[5:]):
             name, value = line.split(" = ")
             self.assertEqual(name, f"cpu_s_{label}")
             self.assertGreaterEqual(float(value), 0.0)

@@ -14,17 +14,15 @@ class Current(CommandBench):
         self.assertEqual(done.returncode, 0, done.stderr)
         lines = done.stdout.splitlines()
         codes = conversions()
-        self.assertEqual(lines[:8], [
+        self.assertEqual(lines[:6], [
             "idd_ua = 12.500",
             "idd_off_ua = 17.500",
             "pd_ratio = 0.7143",
             f"code_on = {codes['1.3p/1'][1]}",
             f"code_off = {codes['1.3p/0'][1]}",
             "dynpd_code_delta_lsb = 2",
-            "idd_pd_early_na = 60.00",
-            "idd_pd_late_na = 90.00",
         ])
-        self.assertEqual([line.split(" = ")[0] for line in lines[8:]], ["cpu_s_on", "cpu_s_off"])
+        self.assertEqual([line.split(" = ")[0] for line in lines[6:]], ["cpu_s_on", "cpu_s_off"])
 
     def test_decks(self):
         done = self.run_bench()

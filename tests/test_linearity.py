@@ -137,22 +137,5 @@ class BadPoints(unittest.TestCase):
                         function(caps, codes)
 
 
-class Spread(unittest.TestCase):
-
-    def test_largest_less_smallest_in_any_order(self):
-        for codes in ([1926, 1943, 1934, 1927], [1943, 1926, 1927, 1934], [1927, 1934, 1926, 1943]):
-            with self.subTest(codes=codes):
-                self.assertEqual(linearity.spread(codes), 17)
-
-    def test_equal_codes(self):
-        self.assertEqual(linearity.spread([1877, 1877]), 0)
-
-    def test_too_few_or_garbled(self):
-        for codes in ([], [1877], [1877, float("nan")], [[1877, 1878]]):
-            with self.subTest(codes=codes):
-                with self.assertRaises(ValueError):
-                    linearity.spread(codes)
-
-
 if __name__ == "__main__":
     unittest.main()

@@ -48,14 +48,6 @@ class Body(unittest.TestCase):
         with self.assertRaisesRegex(simulate.RunError, "no conversion deck"):
             simulate.body(self.path, "/project")
 
-    def test_extra_value(self):
-        self.path.write_text(BODY + ".param tstart=40.3u\n")
-        text, _ = simulate.body(self.path, "/project")
-        deck = simulate.deck(text, "title", [], {"cx": "1.0p", "dynpd": 1, "tstart": "200.3u"})
-        self.assertIn("\n.param tstart=200.3u\n", deck)
-        with self.assertRaisesRegex(simulate.RunError, "tabort"):
-            simulate.deck(text, "title", [], {"cx": "1.0p", "dynpd": 1, "tabort": "170u"})
-
     def test_value_missing(self):
         self.path.write_text(BODY)
         text, _ = simulate.body(self.path, "/project")
@@ -90,48 +82,6 @@ class Average(unittest.TestCase):
         clock = np.array([0, 0, 1.2, 1.2, 0, 0, 1.2])
         edges = waveform.rising_edges(time, clock, 1.2)
         np.testing.assert_allclose(edges, [1.05e-6, 3.05e-6])
-
-
-class Asleep(unittest.TestCase):
-
-    def result(self, time, start, current):
-        table = Table("synthetic", ["time", "v(start)", "i(vdda)"], np.column_stack([time, start, current]))
-        return simulate.Result("run", 0, None, table, 0.0)
-
-    def test_two_windows(self):
-        # START at 41 us; 60 nA until 25 us, then 90 nA, so the windows 11 to 21 and 31 to 40 us differ
-        time = np.array([0, 24.9, 25.0, 40.99, 41.01, 50]) * 1e-6
-        start = np.array([0, 0, 0, 0, 1.2, 1.2])
-        current = -np.array([60, 60, 90, 90, 9000, 9000]) * 1e-9
-        early, late = simulate.asleep_currents(self.result(time, start, current), 1.2)
-        self.assertAlmostEqual(early, 60e-9, places=15)
-        self.assertAlmostEqual(late, 90e-9, places=15)
-
-    def test_swapped_levels(self):
-        time = np.array([0, 24.9, 25.0, 40.99, 41.01, 50]) * 1e-6
-        start = np.array([0, 0, 0, 0, 1.2, 1.2])
-        current = -np.array([90, 90, 60, 60, 9000, 9000]) * 1e-9
-        early, late = simulate.asleep_currents(self.result(time, start, current), 1.2)
-        self.assertAlmostEqual(early, 90e-9, places=15)
-        self.assertAlmostEqual(late, 60e-9, places=15)
-
-    def test_start_too_early(self):
-        # 20 us of power-down leaves no room for the early window
-        time = np.array([0, 19.99, 20.01, 30]) * 1e-6
-        result = self.result(time, [0, 0, 1.2, 1.2], [-1e-7] * 4)
-        with self.assertRaisesRegex(simulate.RunError, "not the window"):
-            simulate.asleep_currents(result, 1.2)
-
-    def test_no_start(self):
-        time = np.array([0, 50]) * 1e-6
-        with self.assertRaisesRegex(simulate.RunError, "START never rises"):
-            simulate.asleep_currents(self.result(time, [0, 0], [-1e-7, -1e-7]), 1.2)
-
-    def test_garbled_current(self):
-        time = np.array([0, 35, 40.99, 41.01, 50]) * 1e-6
-        result = self.result(time, [0, 0, 0, 1.2, 1.2], [-1e-7, np.nan, -1e-7, -1e-7, -1e-7])
-        with self.assertRaisesRegex(simulate.RunError, "not a number"):
-            simulate.asleep_currents(result, 1.2)
 
 
 if __name__ == "__main__":

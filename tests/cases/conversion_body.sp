@@ -6,10 +6,6 @@
 .param vcm=0.45 vddd={vdd}
 .param cx=1.3p
 .param dynpd=1
-.param tstart=40.3u
-.param tabort=1
-.param trestart=1
-.param tstop=310u
 .model controller d_cosim simulation="$ROOT/build/rtl/flocdc_ctrl.vvp"
 
 vdda vdda 0 {vdd}

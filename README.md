@@ -35,20 +35,18 @@ where S is the sum of the running sums of the 128 comparator bits. The nominal c
 
 Integrator 1 takes all the signal charge on its positive input. Its top plates return to VTOP, a
 reference of their own that settles to Vcm, and its negative input holds Vcm on Chold, sampled at
-the instant the top plates leave VTOP. OTA1 turns on as CLK falls, and P1 opens Chold and the
-top plates about 95 ns later, once OTA1's starving gates have settled. All bottom plates and the
-sensor excitation then step together about 155 ns after the CLK fall, once the bit is known.
-OTA1 is on in phase 2 and OTA2 in phase 1, each until its output has been sampled, and DYN_PD low
-keeps both on.
+the instant the top plates leave VTOP. All bottom plates and the sensor
+excitation step together 60 ns into phase 2, once the bit is known. OTA1 is on in phase 2 and
+OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both on.
 
 | block | file | contents |
 | --- | --- | --- |
-| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers, a refresh branch for VGATE that runs only in the wake, and power-down clamps that hold VGATE and the split gates at ground and VCASP at VDDA |
+| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers |
 | `int1` | `cells/int1.sp`, drawn by `layout/int1.py` | OTA1, Cint1 (four units), Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
 | `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset, a 2.5 Mohm rhigh bleed from each summing node to Vcm |
 | `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
 | `bias` | `cells/bias.sp` | constant-gm core with rppd and start-up, followers for the starving-gate lines, cascode biases, Vcm replica with a 5 pF reservoir and a pull-up follower, top-plate reference VTOP |
-| `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from the gated clock; the first delay stage is slow on the CLK fall only, so P1 waits for OTA1 |
+| `phases` | `cells/phases.sp` | non-overlapping phases, bottom-plate step, strobe and OTA enables from the gated clock |
 | `flocdc` | `cells/flocdc.sp` | the top level, with the controller in Icarus through d_cosim, sg13g2_stdcell buffers and the clock gate (CLK or RSTI, on VDDD) |
 | `flocdc_ctrl` | `rtl/flocdc_ctrl.sv` | reset, 3 wake cycles, 128 conversion cycles, two accumulators, code |
 
@@ -112,6 +110,15 @@ benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core 
 whole `.ci/run` took 3,982 s (66 minutes) of wall time on 8 cores and ended SIGNOFF OPEN for
 both flocdc and int1.
 
+A review of commit 4ed1b56 found that the code depends on how long the macro sat in power-down
+(at slow, a conversion started after 100 us of power-down overloads from the first cycle), that
+two rows could not fail, and that the layout script routes like a general router. The repairs
+(commits 20d84b9 to eb2b86d: defined power-down levels, wake-only refresh branches, conversions
+started after 40 us of power-down, integrator 1 drawn by hand, benches in the chip's real reset
+network) did not fit in CI, whose benches timed out after 96 minutes on 8 cores, so main holds the
+tree of 4ed1b56 again. Those faults are listed in `signoff/pending`, and the repairs return once
+their benches fit in CI (`doc/failures`, the note on CI time of the settled start).
+
 ## Running it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
@@ -141,31 +148,16 @@ at the crossings of the ranges (see below). `make layout` draws integrator 1 int
 convert3 and current are command benches. Each writes one deck a conversion from
 `benches/conversion.sp` (Cx and DYN_PD set per run), runs them as separate ngspice processes at
 once, each in its own folder with one thread, and decodes every bitstream with `flocdc.decode`.
-Every conversion starts from a settled power-down: the supplies ramp up in 0.2 us, and START
-rises at 40.3 us, so the first conversion cycle follows 40 us of power-down. Every node that
-carries a level into the wake is clamped in power-down, so the code does not depend on how long
-the macro slept (see Repeatability below).
 A conversion fails the bench when the decoded code differs from the controller's CODE read while
 DONE is high, when ngspice reports an error, or when its table is missing or garbled.
 
 | bench | conversions | figures |
 | --- | --- | --- |
-| convert3 | 1.0, 1.3 and 1.6 pF, DYN_PD high | code_1p0, code_1p3, code_1p6, midpoint_error_lsb, span_error_pct, idd_pd_early_na, idd_pd_late_na, cpu_s_1p0, cpu_s_1p3, cpu_s_1p6 |
-| current | 1.3 pF with DYN_PD high and low | idd_ua, idd_off_ua, pd_ratio, code_on, code_off, dynpd_code_delta_lsb, idd_pd_early_na, idd_pd_late_na, cpu_s_on, cpu_s_off |
+| convert3 | 1.0, 1.3 and 1.6 pF, DYN_PD high | code_1p0, code_1p3, code_1p6, midpoint_error_lsb, span_error_pct, cpu_s_1p0, cpu_s_1p3, cpu_s_1p6 |
+| current | 1.3 pF with DYN_PD high and low | idd_ua, idd_off_ua, pd_ratio, code_on, code_off, dynpd_code_delta_lsb, cpu_s_on, cpu_s_off |
 
 The supply current is averaged from the CLK rising edge that samples START to the one that ends
-the DONE cycle, so it holds the three wake cycles, the 128 conversion cycles and DONE. The two
-power-down figures average the supply current over two windows before START, so each run shows
-that the macro had stopped moving before it woke.
-
-### Repeatability
-
-`make repeat` runs the same 1.3 pF conversion after four histories, START 2 us, 20 us and 200 us
-after the supply ramp and a new START after RST_N pulsed low in the middle of a conversion, and
-prints the largest code difference (aim 1 LSB). It also runs `asleep`, 200 us of power-down that
-reports how far every held node still moves. Both sit in `repeat/flocdc.toml`, outside
-`signoff/`, because four conversions at two corners take about four CPU-hours. `make repeat
-SCHEMATIC=--schematic` simulates integrator 1 from its schematic.
+the DONE cycle, so it holds the three wake cycles, the 128 conversion cycles and DONE.
 
 ### Crossings
 
@@ -173,15 +165,15 @@ Before the corners count as closed, each block's shortest bench runs once at the
 the specification's ranges: slow and cold (the slow corner), fast and hot at 1.08 V, and the
 passives against the transistors (ss devices with bcs resistors and capacitors, ff devices with
 wcs). `crossings/flocdc.toml` includes the sign-off configuration and adds those corners, and sits
-outside `signoff/` so that CI does not run it. `make crossings` calls `signoff sim` on it for the
-comparator, phases, gain, startup and powerdown benches, and `doc/crossings.md` keeps a copy of
-signoff's own table with the commit it ran on. Its last run was on commit 57114ca, which holds
-the new phase timing but not the wake branches of the OTAs. The comparator, the phase generator
-(20.16 ns of non-overlap at worst, ss devices with bcs passives) and the bias current after
-start-up met their rows at every crossing. The OTA gain rows, already open at the three corners,
-fall to 32.4 dB (OTA1) and 31.4 dB (OTA2) with ff devices at 1.08 V and 85 C, and the
-power-down bench found no operating point with ss devices and bcs passives. Both are on the
-pending list.
+outside `signoff/` so that CI does not run it. `make crossings` runs the comparator, phases,
+gain, startup and powerdown benches there and writes `doc/crossings.md`, failures too. Its last
+run was on commit d8badbc, whose reverted wake circuits are off in all of these benches. The
+comparator, the phase generator (20.46 ns of non-overlap at worst, ss devices with bcs
+passives), the bias start-up and the power-down current (78.96 nA at worst, ff devices at 1.32 V
+and 85 C with wcs passives) met their rows at every crossing. The OTA gain rows, already open at
+the three corners, fall to 32.8 dB (OTA1) and 31.5 dB (OTA2) with ff devices at 1.08 V and
+85 C, and with ss devices and bcs passives one OTA1 level of the gain bench found no operating
+point. Both are on the pending list.
 
 ## Layout of the repository
 
@@ -190,9 +182,8 @@ pending list.
 | `cells/` | one SPICE subcircuit per block, sizes explained beside the devices |
 | `rtl/` | the controller |
 | `benches/` | ngspice decks and their post-processing |
-| `crossings/` | the crossing corners |
-| `repeat/` | the repeatability and power-down configuration, outside CI |
-| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, held levels, gain, mismatch and drift reductions, ideal loop |
+| `crossings/` | the crossing corners and the script that runs them |
+| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `layout/` | the KLayout script that draws integrator 1, and the one that draws its picture |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |

@@ -33,5 +33,4 @@ within 0.6% of its settled value at RUN). The same run read the supply current a
 against 16 uA: the wake now draws about 4.6 uA more for its 6 us (about 0.10 uA of the
 average), and with the gates refreshed at their right level OTA1 draws a little more while
 converting (15.997 against 15.925 uA averaged over the conversion cycles). Both changes were
-reverted on main (commits 5642e03 and ba52d10) until the supply current has room for them;
-commit d8badbc still holds them.
+reverted on main until the supply current has room for them; commit d8badbc holds them.
