@@ -29,6 +29,14 @@ layout-picture: build/gds/int1.gds
 convert3: rtl layout
 	signoff sim signoff/flocdc.toml convert3 --corner $(CORNER)
 
+# the controller's bench and reset test in Icarus, built in build/logic
+logic:
+	sh tb/run_logic.sh
+
+# the controller through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
+
 unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 

@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# flocdc_ctrl through the stock flow, in build/flow. Extra arguments go to make.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
+work=${FLOCDC_FLOW_DIR:-$root/build/flow}
+mkdir -p "$work"
+
+# Yosys's abc can hang under a long TMPDIR when TERM is unset or dumb.
+export TMPDIR=/tmp
+
+cd "$work"
+exec nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+    WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" "$@"

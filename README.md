@@ -100,7 +100,7 @@ labels the rows as met or missed on the schematic. The model rows have no figure
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
 decoder's code equals the controller's CODE in every conversion above. Every row that is missed
 or not measured stands in `signoff/pending` with its reason, together with the parts not built
-yet (the model, the controller's bench and flow, the datasheet and two planted faults). The
+yet (the model, the datasheet and the planted circuit fault that must move a model figure). The
 planted layout fault (a swapped OTA1 input in the layout script) is caught by LVS, and the
 planted circuit fault (the phase generator's first timing capacitor at the third stage's size)
 by the phases bench at fast.
@@ -123,8 +123,10 @@ their benches fit in CI (`doc/failures`, the note on CI time of the settled star
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim and its Icarus
 interface (`ivlng`), Icarus Verilog 13, Python 3 with NumPy, a Python with KLayout's `pya` module
-named by `$PYTHON_EXE` (for the layout script), and `signoff`, the project's sign-off tool. The
-system Python refuses `pip install`, so NumPy comes from the distribution:
+named by `$PYTHON_EXE` (for the layout script), OpenROAD-flow-scripts with the ihp-sg13g2
+platform in the folder that `$FLOW_HOME` names (for the controller's flow), and `signoff`, the
+project's sign-off tool. The system Python refuses `pip install`, so NumPy comes from the
+distribution:
 
     sudo apt-get install python3-numpy
 
@@ -175,15 +177,48 @@ the three corners, fall to 32.8 dB (OTA1) and 31.5 dB (OTA2) with ff devices at 
 85 C, and with ss devices and bcs passives one OTA1 level of the gain bench found no operating
 point. Both are on the pending list.
 
+### Controller
+
+`make logic` runs the controller's testbench and reset test in Icarus (`tb/run_logic.sh`), which
+signoff runs as the `logic` bench with no corners. The testbench keeps its own cycle model of the
+sequence and the decimator, and compares all seven outputs just after every CLK rising edge and
+again just before the next. Its cases are all-zero and all-one streams, 64 random streams from a
+fixed seed, START held and pulsed, RST_N in the wake, in the conversion and in the DONE cycle, a
+second START before DONE, and one conversion for every S from 0 to 8256, so the rounding of the
+code is checked at every value. It prints `failures`. The reset test asserts RST_N across a
+rising edge with the comparator's bit unknown and prints `unknown_outputs`, the output bits still
+X or Z afterwards. The planted logic fault loads the code and DONE one cycle early, from 127 bits.
+
+`make flow` takes the controller through the stock OpenROAD-flow-scripts flow for ihp-sg13g2
+(`flow/run.sh` on `flow/config.mk`, two cores, results in `build/flow`), and the `flow` bench
+reads `setup_slack_ns` and `hold_slack_ns` from the flow's `6_finish.rpt` and `route_violations`
+from its `5_route_drc.rpt`, worst over the slow and fast Liberty corners that the flow times in
+one session. The clock is 2000 ns with a 5% derate. The port budgets count from the mean clock
+arrival at the registers:
+
+| ports | delay, max / min | reason |
+| --- | --- | --- |
+| start, dyn_pd, rst_n | 1990 / 1 ns | launched by the tag on CLK rising; START may come from 10 ns before the sampling edge to 1 ns after it |
+| bit_in | 1100 / 1000 ns | the comparator strobes as CLK falls, decides within 30 ns at slow and holds the bit until the next fall |
+| en, rsti, run, dynpd | 1000 / 0 ns | must settle while CLK is high, because RSTI gates CLK and the phases use the others from the CLK fall |
+| code, done, bs | 1000 / 0 ns | the tag reads them on the next rising edge |
+| start, rst_n to en | 20 ns, no hold check | the bias starts from START itself, through gates |
+
+The budgets need the built clock tree, so `flow/post_cts.tcl` reads the SDC again after the tree
+and repairs setup and hold there. The core is 160 um square inside a 200 um die (774 cells, 37%
+full), because a 110 um core was 79% full and did not route.
+
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit per block, sizes explained beside the devices |
 | `rtl/` | the controller |
+| `tb/` | the controller's testbench and reset test |
+| `flow/` | the controller's OpenROAD flow: script, configuration, SDC and hooks |
 | `benches/` | ngspice decks and their post-processing |
 | `crossings/` | the crossing corners and the script that runs them |
-| `flocdc/` | Python product code: decoder, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
+| `flocdc/` | Python product code: decoder, flow report reader, endpoint fit, transient reader, conversion runs, settling time, ideal loop |
 | `tests/` | unit tests, with their inputs in `tests/cases/` |
 | `layout/` | the KLayout script that draws integrator 1, and the one that draws its picture |
 | `signoff/` | the signoff configuration, the locked limits and the pending list |
