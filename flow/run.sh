@@ -10,5 +10,5 @@ mkdir -p "$work"
 export TMPDIR=/tmp
 
 cd "$work"
-exec nice -n 10 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" "$@"
