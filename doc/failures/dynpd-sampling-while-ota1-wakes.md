@@ -36,3 +36,46 @@ accounts for the 15 LSB. VTOP has not recovered from OTA1's turn-on within 95 ns
 couples to OTA1's PMOS gate GPB through 1.5 pF, keeps moving through phase 2 while OTA1's internal
 nodes settle. No fix is in yet: a stiffer VTOP, or a longer wait before P1 falls (which costs OTA1
 on-time and phase 2), are the candidates.
+
+## Third attempt: where the turn-on charge goes
+
+We probed the circuit of commit eb2b86d (extracted integrator 1, typical) with the conversion deck
+as signoff writes it for the current bench, cut to 56 us with START at 20.3 us after 20 us of
+power-down, once with DYN_PD high and once low (outside the project). Both runs make the same
+bits from 30 to 54 us, so the 13 conversion cycles there compare one to one.
+
+VTOP is not the node that moves. At OTA1's turn-on its PMOS starving gate falls within 4 ns and SP
+rises by 240 mV in 60 ns, which lifts GPB by 13 mV through the input PMOS and INN by 1.6 mV through
+the 1.5 pF coupling capacitor. Then GN rises and SN falls by 140 mV, and the input NMOS pulls INN
+down again. Chold is still on Vcm through its switch, so Vcm follows INN both ways, and it is
+0.68 mV low when P1 falls. VTOP, which follows Vcm only slowly, and the top plates stay within
+0.11 mV of the DYN_PD-low run. The probe that gave 2.9 mV for VTOP read it just after the P1 edge,
+which itself kicks VTOP by about 9 mV in both modes.
+
+OTA1 is not settled when P1 falls either. Its dummy output OUTP is 23 mV high, the common-mode loop
+holds SN 4.7 mV low, VCASP sits 27 mV above its DYN_PD-low level and decays over about 1.3 us, and
+GN is 1.8 mV high. As SN recovers in phase 2, INN follows it through the input NMOS.
+
+| mean of cycles at 30 to 54 us | DYN_PD high | DYN_PD low | difference |
+| --- | --- | --- | --- |
+| top plates less INN, both just after the P1 fall | 2.516 mV | 1.878 mV | +0.638 mV |
+| INN drift through phase 2 | 0.438 mV | 0.040 mV | +0.398 mV |
+| SUM less INN at the end of phase 2 | 0.396 mV | 0.343 mV | +0.053 mV |
+| sampled top plates less SUM at the end of phase 2 | 1.682 mV | 1.494 mV | +0.188 mV |
+
+The last row is what each cycle integrates beside the charge steps. Over about 3.75 pF of top
+plates its difference is 0.7 fC a cycle, about 2 LSB, because the Vcm term and the drift term have
+opposite signs and partly cancel. The code difference of this commit over a whole conversion is
+not known yet. The 15 LSB above was measured before the wake branches and the new layout.
+
+Two changes were probed with DYN_PD high on the same deck, and neither was kept:
+
+| change | result |
+| --- | --- |
+| 5 pF reservoir on VCN (four 1.25 pF cap_cmim units in the bias) | VCN charges from its single replica finger and took about 20 us to reach 0.63 V, so Vcm stood near 0.85 V until about 30 us and SUM ended up to 180 mV from INN in the cycles at 30 to 54 us; it would need a wake path of its own |
+| Chold and the reset switches on VTOP instead of Vcm (int1's VCM pin on VTOP at the top level) | Vcm at the P1 fall stood 0.26 mV lower than with DYN_PD low instead of 0.68 mV, but the top plates less INN after the P1 fall read 0.71 mV against 1.04 mV expected with DYN_PD low (1.88 mV less the 0.84 mV by which VTOP sits above Vcm; the DYN_PD-low run was not made), and the drift term stayed at 0.43 mV, so both terms now push the same way |
+
+A larger Vcm reservoir would shrink only the first term, and a reservoir on VTOP has nothing to
+correct, since VTOP does not move. With the first term gone the drift term is left alone, and the difference changes sign
+rather than vanishing. The drift comes from OTA1's own settling (its output common mode, SN and
+VCASP), which lies inside the drawn integrator 1, so the next fix belongs there.
