@@ -44,13 +44,13 @@ as signoff writes it for the current bench, cut to 56 us with START at 20.3 us a
 power-down, once with DYN_PD high and once low (outside the project). Both runs make the same
 bits from 30 to 54 us, so the 13 conversion cycles there compare one to one.
 
-VTOP is not the node that moves. At OTA1's turn-on its PMOS starving gate falls within 4 ns and SP
+VTOP is not the node that moves. In the cycle at 44 us, at OTA1's turn-on its PMOS starving gate falls within 4 ns and SP
 rises by 240 mV in 60 ns, which lifts GPB by 13 mV through the input PMOS and INN by 1.6 mV through
 the 1.5 pF coupling capacitor. Then GN rises and SN falls by 140 mV, and the input NMOS pulls INN
 down again. Chold is still on Vcm through its switch, so Vcm follows INN both ways, and it is
 0.68 mV low when P1 falls. VTOP, which follows Vcm only slowly, and the top plates stay within
-0.11 mV of the DYN_PD-low run. The probe that gave 2.9 mV for VTOP read it just after the P1 edge,
-which itself kicks VTOP by about 9 mV in both modes.
+0.11 mV of the DYN_PD-low run. The earlier figures compared the top plates with VTOP just after the
+P1 edge, which itself kicks VTOP by about 9 mV in both modes.
 
 OTA1 is not settled when P1 falls either. Its dummy output OUTP is 23 mV high, the common-mode loop
 holds SN 4.7 mV low, VCASP sits 27 mV above its DYN_PD-low level and decays over about 1.3 us, and
