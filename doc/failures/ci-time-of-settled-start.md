@@ -26,3 +26,8 @@ minutes). The faults that the settled-start work repairs are listed in `signoff/
 with the review's figures. The work stays in the history up to eb2b86d and returns once its
 benches fit: the stability cases as separate runs that only solve their own circuit, fewer edges
 a cycle, and a solver option checked against reltol = 1e-5 on whole conversions at every corner.
+
+One solver candidate was tried on the 1.3 pF conversion deck of eb2b86d as CI writes it, with
+`.option method=gear reltol=1e-3 klu` in place of reltol = 1e-4: at slow it stopped with
+'timestep too small' at 98 us, so it cannot serve. Its runs at typical and fast, and the
+reltol = 1e-5 references, had not finished when this was written.
