@@ -28,6 +28,6 @@ benches fit: the stability cases as separate runs that only solve their own circ
 a cycle, and a solver option checked against reltol = 1e-5 on whole conversions at every corner.
 
 One solver candidate was tried on the 1.3 pF conversion deck of eb2b86d as CI writes it, with
-`.option method=gear reltol=1e-3 klu` in place of reltol = 1e-4: at slow it stopped with
-'timestep too small' at 98 us, so it cannot serve. Its runs at typical and fast, and the
-reltol = 1e-5 references, had not finished when this was written.
+`.option method=gear reltol=1e-3 klu` in place of reltol = 1e-4. It stopped with 'timestep too
+small' at every corner (161 us at typical, 98 us at slow, 156 us at fast), so it cannot serve.
+The reltol = 1e-5 references had not finished when this was written.
