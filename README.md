@@ -96,6 +96,10 @@ labels the rows as met or missed on the schematic. The model rows have no figure
 | comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
 | non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases |
 | OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
+| controller bench mismatches (none) | 0 (8,334 conversions) | | | logic, `.ci/run` of 4c3d0ce |
+| controller outputs unknown after reset (none) | 0 | | | logic, `.ci/run` of 4c3d0ce |
+| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns | | | flow, `.ci/run` of 4c3d0ce |
+| controller routing violations (none) | 0 | | | flow, `.ci/run` of 4c3d0ce |
 
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
 decoder's code equals the controller's CODE in every conversion above. Every row that is missed
@@ -109,6 +113,15 @@ In that run a conversion took 1,840 to 2,010 s of CPU (31 to 34 CPU-minutes) whi
 benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine. The
 whole `.ci/run` took 3,982 s (66 minutes) of wall time on 8 cores and ended SIGNOFF OPEN for
 both flocdc and int1.
+
+The same cells and benches, with the controller's bench and flow added, did not pass CI on
+2026-12-24. The `.ci/run` of commit 4c3d0ce on a clean clone ended SIGNOFF FAIL after 91 minutes,
+because convert3, current, wakeup and drift hit their time-outs: each conversion had more than
+48 CPU-minutes and was still running at 90 minutes, with fifteen runs sharing the 8 cores. Every
+row that finished gave the figure in the table above, and the controller's rows are from that
+run; wake-up and drift gave none. The
+time-outs are now tripled (`patience` in the signoff configuration), which has not been through
+CI. Whether the whole run then lands inside CI's 120 minutes depends on the machine's speed.
 
 A review of commit 4ed1b56 found that the code depends on how long the macro sat in power-down
 (at slow, a conversion started after 100 us of power-down overloads from the first cycle), that
