@@ -168,9 +168,8 @@ module flocdc_ctrl_tb;
         repeat (count) @(posedge clk);
     endtask
 
-    // START rises at an offset into the cycle and is held over a number of edges. The task returns
-    // after the DONE cycle.
-    task automatic convert(input logic dynamic, input int offset, input int held);
+    // START rises at an offset into the cycle and falls a quarter cycle after a number of edges
+    task automatic raise_start(input logic dynamic, input int offset, input int held);
         @(posedge clk);
         #offset;
         dyn_pd = dynamic;
@@ -178,6 +177,11 @@ module flocdc_ctrl_tb;
         wait_edges(held);
         #(PERIOD / 4);
         start = 1'b0;
+    endtask
+
+    // one conversion, returning after the DONE cycle
+    task automatic convert(input logic dynamic, input int offset, input int held);
+        raise_start(dynamic, offset, held);
         wait_edges(WAKE_CYCLES + CONVERT_CYCLES + 2 - held);
     endtask
 
@@ -275,13 +279,7 @@ module flocdc_ctrl_tb;
         wait_edges(WAKE_CYCLES + CONVERT_CYCLES + 3);
 
         test_case = "RST_N during conversion";
-        @(posedge clk);
-        #300;
-        dyn_pd = 1'b0;
-        start = 1'b1;
-        wait_edges(1);
-        #500;
-        start = 1'b0;
+        raise_start(1'b0, 300, 1);
         wait_edges(WAKE_CYCLES + 60);
         #1200;
         rst_n = 1'b0;
@@ -294,12 +292,7 @@ module flocdc_ctrl_tb;
         convert(1'b1, 900, 2);
 
         test_case = "RST_N in the DONE cycle";
-        @(posedge clk);
-        #300;
-        start = 1'b1;
-        wait_edges(1);
-        #500;
-        start = 1'b0;
+        raise_start(1'b1, 300, 1);
         wait_edges(WAKE_CYCLES + CONVERT_CYCLES);
         #400;
         rst_n = 1'b0;
@@ -309,13 +302,7 @@ module flocdc_ctrl_tb;
         wait_edges(3);
 
         test_case = "second START pulse before DONE";
-        @(posedge clk);
-        #300;
-        dyn_pd = 1'b1;
-        start = 1'b1;
-        wait_edges(1);
-        #500;
-        start = 1'b0;
+        raise_start(1'b1, 300, 1);
         wait_edges(WAKE_CYCLES + 50);
         #700;
         dyn_pd = 1'b0;
@@ -326,13 +313,7 @@ module flocdc_ctrl_tb;
 
         // Still high at the DONE cycle's edge, so the next conversion follows at once.
         test_case = "second START held into DONE";
-        @(posedge clk);
-        #300;
-        dyn_pd = 1'b1;
-        start = 1'b1;
-        wait_edges(1);
-        #500;
-        start = 1'b0;
+        raise_start(1'b1, 300, 1);
         wait_edges(WAKE_CYCLES + CONVERT_CYCLES - 10);
         #700;
         dyn_pd = 1'b0;
