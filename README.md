@@ -67,39 +67,41 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 8e4ea61 on a clean clone with an empty
-HOME, simulated in ngspice 45 with the kit's models on 2026-12-23. Integrator 1 is simulated from
-its extracted layout (DRC clean, LVS match) and every other block from its schematic, so signoff
-labels the rows as met or missed on the schematic. The model rows have no figures yet.
+Each figure below names the `.ci/run` that made it, on a clean clone with an empty HOME: that of
+commit 8e4ea61 (2026-12-23) for the analog rows, simulated in ngspice 45 with the kit's models,
+and that of commit 4c3d0ce (2026-12-24), which has the same analog, for the controller's rows.
+Where integrator 1 is in a bench it is simulated from its extracted layout (DRC clean, LVS match),
+and every other block from its schematic, so signoff labels those rows as met or missed on the
+schematic. No row comes from the model yet.
 
-| row (limit) | typ | slow | fast | run |
-| --- | --- | --- | --- | --- |
-| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 905 / 1926 / 2946 | 551 / 1476 / 2402 | 1254 / 2384 / 3514 | convert3 |
-| midpoint error (at most 4 LSB) | 0.5 LSB | 0.5 LSB | 0 LSB | convert3 |
-| span error, typical (at most 3 %) | 0.342 % | | | convert3 |
-| span error (at most 15 %) | 0.342 % | 9.619 % | 10.352 % | convert3 |
-| OTA1 phase margin (at least 60 deg) | 71.7 deg (worst of three) | | | stability |
-| OTA1 CMFB phase margin (at least 45 deg) | 75.6 deg (worst) | | | stability |
-| OTA2 phase margin (at least 60 deg) | 66.7 deg (worst) | | | stability |
-| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) | | | stability |
-| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) | | | startup |
-| wake-up (at most 10 us) | no figure: Vcm 3.10 % off when RUN rises | no figure: VCN moves 1.29 % while converting | no figure: Vcm 1.95 % off | wakeup |
-| power-down current (at most 100 nA, fast) | | | 68.954 nA | powerdown |
-| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.82 mV (worst) | | | mismatch |
-| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 17.1 mV (worst) | | | mismatch |
-| supply current over a whole conversion (at most 16 uA) | 15.717 uA | | | current |
-| current with in-cycle power-down over without (at most 0.88) | 0.7378 | | | current |
-| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 36 LSB (1926 / 1890) | | | current |
-| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.7, OTA2 54.2 dB | OTA1 55.6, OTA2 58.1 dB | OTA1 46.2, OTA2 48.4 dB | gain |
-| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.036 mV | 0.0093 mV | 0.26 mV | drift |
-| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator |
-| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator |
-| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases |
-| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases |
-| controller bench mismatches (none) | 0 (8,334 conversions) | | | logic, `.ci/run` of 4c3d0ce |
-| controller outputs unknown after reset (none) | 0 | | | logic, `.ci/run` of 4c3d0ce |
-| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns | | | flow, `.ci/run` of 4c3d0ce |
-| controller routing violations (none) | 0 | | | flow, `.ci/run` of 4c3d0ce |
+| row (limit) | typ | slow | fast | bench | netlist | run |
+| --- | --- | --- | --- | --- | --- | --- |
+| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 905 / 1926 / 2946 | 551 / 1476 / 2402 | 1254 / 2384 / 3514 | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| midpoint error (at most 4 LSB) | 0.5 LSB | 0.5 LSB | 0 LSB | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| span error, typical (at most 3 %) | 0.342 % | | | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| span error (at most 15 %) | 0.342 % | 9.619 % | 10.352 % | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| OTA1 phase margin (at least 60 deg) | 71.7 deg (worst of three) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| OTA1 CMFB phase margin (at least 45 deg) | 75.6 deg (worst) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| OTA2 phase margin (at least 60 deg) | 66.7 deg (worst) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) | | | startup | schematic (bias) | `.ci/run` of 8e4ea61 |
+| wake-up (at most 10 us) | no figure: Vcm 3.10 % off when RUN rises | no figure: VCN moves 1.29 % while converting | no figure: Vcm 1.95 % off | wakeup | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| power-down current (at most 100 nA, fast) | | | 68.954 nA | powerdown | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.82 mV (worst) | | | mismatch | schematic (OTA1) | `.ci/run` of 8e4ea61 |
+| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 17.1 mV (worst) | | | mismatch | schematic (OTA1) | `.ci/run` of 8e4ea61 |
+| supply current over a whole conversion (at most 16 uA) | 15.717 uA | | | current | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| current with in-cycle power-down over without (at most 0.88) | 0.7378 | | | current | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 36 LSB (1926 / 1890) | | | current | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.7, OTA2 54.2 dB | OTA1 55.6, OTA2 58.1 dB | OTA1 46.2, OTA2 48.4 dB | gain | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.036 mV | 0.0093 mV | 0.26 mV | drift | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator | schematic | `.ci/run` of 8e4ea61 |
+| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator | schematic | `.ci/run` of 8e4ea61 |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases | schematic | `.ci/run` of 8e4ea61 |
+| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases | schematic | `.ci/run` of 8e4ea61 |
+| controller bench mismatches (none) | 0 (8,334 conversions) | | | logic | RTL in Icarus | `.ci/run` of 4c3d0ce |
+| controller outputs unknown after reset (none) | 0 | | | logic | RTL in Icarus | `.ci/run` of 4c3d0ce |
+| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns | | | flow | routed netlist, OpenROAD | `.ci/run` of 4c3d0ce |
+| controller routing violations (none) | 0 | | | flow | routed netlist, OpenROAD | `.ci/run` of 4c3d0ce |
 
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
 decoder's code equals the controller's CODE in every conversion above. Every row that is missed
