@@ -21,6 +21,13 @@ exit "${FAKE_EXIT:-0}"
 """
 
 
+def write_truncated(path):
+    """The known finish report cut off inside its last path, as a flow stopped mid-write leaves it."""
+    lines = (CASES / "finish.rpt").read_text().splitlines(keepends=True)
+    path.write_text("".join(lines[:300]))
+    return path
+
+
 class Slacks(unittest.TestCase):
 
     def test_known_report(self):
@@ -41,8 +48,10 @@ class Slacks(unittest.TestCase):
             flowreport.slacks(CASES / "absent.rpt")
 
     def test_truncated_report(self):
-        with self.assertRaisesRegex(flowreport.ReportError, "path without a slack"):
-            flowreport.slacks(CASES / "truncated.rpt")
+        with tempfile.TemporaryDirectory() as folder:
+            report = write_truncated(Path(folder) / "6_finish.rpt")
+            with self.assertRaisesRegex(flowreport.ReportError, "path without a slack"):
+                flowreport.slacks(report)
 
     def test_garbled_text(self):
         known = (CASES / "finish.rpt").read_text()
@@ -123,7 +132,7 @@ class Bench(unittest.TestCase):
             "flow fails": (CASES / "finish.rpt", self.clean_route, 2),
             "no route report": (CASES / "finish.rpt", None, 0),
             "no finish report": (None, self.clean_route, 0),
-            "truncated": (CASES / "truncated.rpt", self.clean_route, 0),
+            "truncated": (write_truncated(Path(self.folder.name) / "truncated.rpt"), self.clean_route, 0),
         }
         for name, (finish, route, exit_code) in cases.items():
             with self.subTest(name):
