@@ -41,8 +41,18 @@ unit:
 	$(PYTHON) -m unittest discover -s tests -t .
 
 # the Python tests, then every signoff configuration, whole (int1's needs its layout)
+# The configurations run side by side, because int1's single-threaded DRC would otherwise wait
+# for the whole-circuit conversions; each log is printed once all have ended.
 test: rtl unit layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/test
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    (signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/test/$$name.log; \
+	    [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow
 sim: rtl layout

@@ -16,14 +16,16 @@ VCLK clks 0 pulse(0 {vddd} 1u 2n 2n 998n 2u)
 RCLK clks clk 200
 VRST rsts 0 pwl(0 0 0.5u 0 0.502u {vddd})
 RRST rsts rst_n 1k
-VSTART starts 0 pwl(0 0 2.3u 0 2.302u {vddd} 4.3u {vddd} 4.302u 0)
+* START comes after 200 us of power-down, so the conversion starts from the levels that the
+* macro keeps however long it sleeps.
+VSTART starts 0 pwl(0 0 200.3u 0 200.302u {vddd} 202.3u {vddd} 202.302u 0)
 RSTART starts start 1k
 VDYN dyns 0 pwl(0 0 0.2u {dynpd*vddd})
 RDYN dyns dyn_pd 1k
 
 * sensor between the excitation and CX
-* The excitation steps 60 ns after each CLK edge, rising in phase 2.
-VEXC excs 0 pulse(0 {vdd} 2.06u 10n 10n 990n 2u)
+* The excitation steps 60 ns after each CLK edge, rising in phase 2, from the cycle before START.
+VEXC excs 0 pulse(0 {vdd} 200.06u 10n 10n 990n 2u)
 REXC excs exc 100
 CSENSE exc cx {cx}
 CPAD cx 0 0.2p
@@ -54,7 +56,7 @@ set num_threads=1
 save v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)
 * Steps stay under 5 ns. With 20 ns steps through the quiet half-cycles, whole conversions stopped
 * at a later clock edge on a solution that ngspice found to be NaN ('timestep too small').
-tran 2n 272u 0 5n
+tran 2n 470u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt v(clk) v(start) v(done) v(bs) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) v(code10) v(code11) i(vdda)

@@ -54,8 +54,11 @@ xcmp vdda 0 u1p u1n vcm vcm hi lo lo bit bitb comparator
 * The refreshed level is clipped 0.3 V below VDDA. Unclipped, the held gate could rise above
 * VDDA, open the PMOS refresh switch and lift VGATE with it, and at fast the operating point
 * settled there with both outputs near ground. In operation VGATE sits far below the clip.
-bg1a g1a 0 v = min(v(xint1.xota.vgate), v(vdda) - 0.3) + v(in1) - v(vcm)
-bg1b g1b 0 v = min(v(xint1.xota.vgate), v(vdda) - 0.3)
+* The refresh level exists only in the wake, so it is taken from a copy of the OTA held there
+* (REF and ON high, inputs at Vcm, outputs joined as in reset).
+xwake1 vdda 0 vcm vcm wake1 wake1 wake1 wake1 vbp1 vbn1 vcn hi lo hi lo ota1
+bg1a g1a 0 v = min(v(xwake1.vgate), v(vdda) - 0.3) + v(in1) - v(vcm)
+bg1b g1b 0 v = min(v(xwake1.vgate), v(vdda) - 0.3)
 lg1a g1a xint1.xota.gpa 1e12
 lg1b g1b xint1.xota.gpb 1e12
 lhold vcm xint1.inn 1e12
@@ -83,8 +86,9 @@ lleftp u1p xint2.ap 1e12
 lleftn u1n xint2.an 1e12
 xint2 vdda 0 u1p u1n vcm u2p u2n u2p u2n sum2p sum2n in2p in2n vbp2 vbn2 vcn p1 p1b p2 p2b
 + lo hi hi lo int2
-bg2a g2a 0 v = min(v(xint2.xota.vgate), v(vdda) - 0.3) + v(in2p) - v(vcm)
-bg2b g2b 0 v = min(v(xint2.xota.vgate), v(vdda) - 0.3)
+xwake2 vdda 0 vcm vcm wake2 wake2 wake2 wake2 vbp2 vbn2 vcn hi lo hi lo ota2
+bg2a g2a 0 v = min(v(xwake2.vgate), v(vdda) - 0.3) + v(in2p) - v(vcm)
+bg2b g2b 0 v = min(v(xwake2.vgate), v(vdda) - 0.3)
 lg2a g2a xint2.xota.gpa 1e12
 lg2b g2b xint2.xota.gpb 1e12
 .endif

@@ -11,8 +11,11 @@ xota vdda 0 inp vcm outp outn outp outn vbp1 vbn1 vcn vdda 0 0 vdda ota1
 * refreshed PMOS gates
 * An operating point cannot see charge on a capacitor, so each PMOS gate is held through
 * 1e12 H at the level it was refreshed to with both inputs at Vcm, plus the move of its input.
-bga ga 0 v = v(xota.vgate) + v(inp) - v(vcm)
-bgb gb 0 v = v(xota.vgate)
+* The refresh level exists only in the wake, so it is taken from a copy of the OTA held there
+* (REF and ON high, inputs at Vcm, outputs joined as in reset).
+xwake vdda 0 vcm vcm wake wake wake wake vbp1 vbn1 vcn vdda 0 vdda 0 ota1
+bga ga 0 v = v(xwake.vgate) + v(inp) - v(vcm)
+bgb gb 0 v = v(xwake.vgate)
 lga ga xota.gpa 1e12
 lgb gb xota.gpb 1e12
 

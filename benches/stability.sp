@@ -10,7 +10,7 @@ vdda vdda 0 {vdd}
 * dependent source that sits at Vcm when the outputs are balanced, so the operating point is the
 * integrating one with both outputs at the OTA's own common mode.
 .subckt int1_loop vdda vssa p1 p1b p2 p2b rst rstb trk trkb dfwd dret dcur cfwd cret ccur
-+ cx=1p dac=0 cac=0 dic=0 cic=0
++ cx=1p dac=0 cac=0 dic=0 cic=0 rhold=1
 xbias vdda vssa vdda vssa vbp vbn vbp2 vbn2 vcp vcn vcm vtop bias
 xint1 vdda vssa top vcm vtop outp outn cmp cmn sum gate vbp vbn vcn p1 p1b p2 p2b vssa vdda vssa vdda
 + rst rstb vdda vssa int1
@@ -38,10 +38,16 @@ binputs inputs vssa v = (v(gate) + v(xint1.inn)) / 2
 bservo servo vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 lservo servo sum 1e12
 lhold vcm xint1.inn 1e12
-bga ga vssa v = v(xint1.xota.vgate) + v(gate) - v(vcm)
-bgb gb vssa v = v(xint1.xota.vgate) + v(xint1.inn) - v(vcm)
-lga ga xint1.xota.gpa 1e12
-lgb gb xint1.xota.gpb 1e12
+* The refresh level exists only while REF and ON are high, so it is taken from a copy of the OTA
+* held in that state (inputs at Vcm, outputs joined as in reset). In the reset case the refresh
+* switches drive the gates themselves, and rhold=1e15 cuts these sources off.
+xwake vdda vssa vcm vcm wake wake wake wake vbp vbn vcn vdda vssa vdda vssa ota1
+bga ga vssa v = v(xwake.vgate) + v(gate) - v(vcm)
+bgb gb vssa v = v(xwake.vgate) + v(xint1.inn) - v(vcm)
+rga ga gah {rhold}
+rgb gb gbh {rhold}
+lga gah xint1.xota.gpa 1e12
+lgb gbh xint1.xota.gpb 1e12
 
 * sensor and pad on the top plates, bottom plates at rest
 csensor top vssa {cx}
@@ -59,8 +65,13 @@ ls2n s2n vcm 1e12
 lu2p u2p vcm 1e12
 lu2n u2n vcm 1e12
 xcmp vdda vssa outp outn u2p u2n trk trkb vssa bit bitb comparator
-lg2a vcm xint2.xota.gpa 1e12
-lg2b vcm xint2.xota.gpb 1e12
+* OTA2 is off, so its coupled gates sit at Vcm through 1e12 H. In the reset case its power-down
+* clamp holds them at ground through its refresh switches, and a tie to Vcm there pulled Vcm down
+* to 0.17 V, so rhold cuts it.
+rg2a vcm g2ah {rhold}
+rg2b vcm g2bh {rhold}
+lg2a g2ah xint2.xota.gpa 1e12
+lg2b g2bh xint2.xota.gpb 1e12
 
 * The left plates of Cs2 float in phase 1, so each follows its side of U1 through 1e12 H, as
 * the plates do in operation. The sources are ideal and draw nothing from U1.
@@ -80,7 +91,7 @@ lholdn outn xcmp.holdn 1e12
 * antiphase. Each summing node gets its own 1e12 H path to a source at Vcm plus half the output
 * difference, which is the integrating operating point with the inputs at Vcm.
 .subckt int2_loop vdda vssa p1 p1b p2 p2b rst rstb dfwd dret dcur cfwd cret ccur
-+ dac=0 cac=0 dic=0 cic=0
++ dac=0 cac=0 dic=0 cic=0 rhold=1
 xbias vdda vssa vdda vssa vbp1 vbn1 vbp vbn vcp vcn vcm vtop bias
 xint2 vdda vssa u1p u1n vcm outp outn cmp cmn sump sumn gatep gaten vbp vbn vcn p1 p1b p2 p2b
 + rst rstb vdda vssa int2
@@ -107,10 +118,13 @@ bservop servop vssa v = (v(outn) - v(outp)) / 2 + v(vcm)
 bservon servon vssa v = (v(outp) - v(outn)) / 2 + v(vcm)
 lservop servop sump 1e12
 lservon servon sumn 1e12
-bga ga vssa v = v(xint2.xota.vgate) + v(gatep) - v(vcm)
-bgb gb vssa v = v(xint2.xota.vgate) + v(gaten) - v(vcm)
-lga ga xint2.xota.gpa 1e12
-lgb gb xint2.xota.gpb 1e12
+xwake vdda vssa vcm vcm wake wake wake wake vbp vbn vcn vdda vssa vdda vssa ota2
+bga ga vssa v = v(xwake.vgate) + v(gatep) - v(vcm)
+bgb gb vssa v = v(xwake.vgate) + v(gaten) - v(vcm)
+rga ga gah {rhold}
+rgb gb gbh {rhold}
+lga gah xint2.xota.gpa 1e12
+lgb gbh xint2.xota.gpb 1e12
 
 * integrator 1 outputs as the source of U1, held at Vcm through the OTA's output resistance
 * The left plates of Cs2 float in phase 1 and follow U1 through 1e12 H.
@@ -174,9 +188,9 @@ xota1_hold_cm_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
 .endif
 .if (which == 7)
 xota1_reset_cm vdda 0 0 vdda vdda 0 vdda 0 vdda 0
-+ spare55 spare56 spare57 fwd_ota1_reset_cm ret_ota1_reset_cm spare58 int1_loop cx=1.0p cac=1
++ spare55 spare56 spare57 fwd_ota1_reset_cm ret_ota1_reset_cm spare58 int1_loop rhold=1e15 cx=1.0p cac=1
 xota1_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0 vdda 0
-+ spare59 spare60 spare61 spare62 spare63 cur_ota1_reset_cm int1_loop cx=1.0p cic=1
++ spare59 spare60 spare61 spare62 spare63 cur_ota1_reset_cm int1_loop rhold=1e15 cx=1.0p cic=1
 .endif
 .if (which == 8)
 xota2_integrate vdda 0 vdda 0 0 vdda 0 vdda
@@ -204,9 +218,9 @@ xota2_hold_cm_current vdda 0 0 vdda vdda 0 0 vdda
 .endif
 .if (which == 12)
 xota2_reset_cm vdda 0 0 vdda vdda 0 vdda 0
-+ spare100 spare101 spare102 fwd_ota2_reset_cm ret_ota2_reset_cm spare103 int2_loop cac=1
++ spare100 spare101 spare102 fwd_ota2_reset_cm ret_ota2_reset_cm spare103 int2_loop rhold=1e15 cac=1
 xota2_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0
-+ spare104 spare105 spare106 spare107 spare108 cur_ota2_reset_cm int2_loop cic=1
++ spare104 spare105 spare106 spare107 spare108 cur_ota2_reset_cm int2_loop rhold=1e15 cic=1
 .endif
 
 .control

@@ -32,20 +32,31 @@ XMRA CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u
 XMRB CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=6u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * PMOS gate and cascode levels, as in ota1 at 0.4 times the current
-XR1 VDDA TAP VSSA rhigh w=0.5u l=100u
+XR1 VDDA TAP VSSA rhigh w=0.5u l=200u  ; carries the cascode sink alone
 XR2 TAP FOOT VSSA rhigh w=0.5u l=220u
-XMDG VGATE VGATE TAP VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMDC VCASP VCASP FOOT VDDA sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMKG VGATE VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMKC VCASP VBN VSSA VSSA sg13_lv_nmos w=0.3u l=1.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCGATE VGATE VDDA cap_cmim w=8u l=8u
 XCCASP VCASP VDDA cap_cmim w=12u l=12u
 
+* refresh level, run only in the wake as in ota1, at four times the sink current
+XMHG HEAD ONB VDDA VDDA sg13_lv_pmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XR3 HEAD TAPG VSSA rhigh w=0.5u l=50u
+XMDG VGATE VGATE TAPG VDDA sg13_lv_pmos w=4u l=2u ng=4 as=1p ad=1p ps=7u pd=7u
+XMKG VGATE VBN KON VSSA sg13_lv_nmos w=1.2u l=1.5u ng=4 as=0.3p ad=0.3p ps=3.4u pd=3.4u
+XMKN KON ON KREF VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMKR KREF REF VSSA VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCGATE VGATE VDDA cap_cmim w=8u l=8u
+
+* power-down levels, as in ota1
+XMCG VGATE ONB KREF VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPC1 PCMID REFB VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPC2 VCASP ON PCMID VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * refresh of the PMOS gates
-XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRBN GPB REF VGATE VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMRBP GPB REFB VGATE VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMRAN GPA REF VGATE VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRAP GPA REFB VGATE VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRBN GPB REF VGATE VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRBP GPB REFB VGATE VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * starving-gate drivers: PMOS gate to its line when on, both gates to the rails when off
 XMSP1 GP ONB VBP VDDA sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -253,3 +253,10 @@ cases A1 to A4. The table keeps the same columns.
      - ``wakeup`` judges Vcm and the bias lines at RUN; no bench prints VGATE at RUN, which was
        read from saved waveforms
      - partly
+   * - A6
+     - After 200 us of power-down the split gates floated up and froze high at RUN: midpoint
+       error 40.5 LSB at typical.
+     - serious
+     - Power-down holds every OTA gate level at a rail; VGATE has a wake-only branch.
+     - ``convert3``, START after 200 us of power-down
+     - yes

@@ -22,14 +22,25 @@ OTA1 = [
     ("MNT", "nmos", 24, 1, 4, "SN", "GN", "CF"),
     ("MCA", "nmos", 1.2, 2, 1, "CF", "CMN", "VSSA"),
     ("MCB", "nmos", 1.2, 2, 1, "CF", "CMP", "VSSA"),
-    ("MDG", "pmos", 2.5, 2, 1, "VGATE", "VGATE", "TAP"),
     ("MDC", "pmos", 2.5, 2, 1, "VCASP", "VCASP", "FOOT"),
-    ("MKG", "nmos", 0.3, 1.5, 1, "VGATE", "VBN", "VSSA"),
     ("MKC", "nmos", 0.3, 1.5, 1, "VCASP", "VBN", "VSSA"),
-    ("MRAN", "nmos", 0.3, 0.13, 1, "GPA", "RST", "VGATE"),
-    ("MRAP", "pmos", 0.3, 0.13, 1, "GPA", "RSTB", "VGATE"),
-    ("MRBN", "nmos", 0.3, 0.13, 1, "GPB", "RST", "VGATE"),
-    ("MRBP", "pmos", 0.3, 0.13, 1, "GPB", "RSTB", "VGATE"),
+    ("MHO", "pmos", 8, 0.3, 1, "HEADON", "ONB", "VDDA"),
+    ("MHR", "pmos", 8, 0.13, 1, "HEAD", "RSTB", "HEADON"),
+    ("MDG", "pmos", 20, 2, 2, "VGATE", "VGATE", "TAPG"),
+    ("MKR", "nmos", 1, 0.13, 1, "VGATE", "RST", "GSW"),
+    ("MKN", "nmos", 1, 0.13, 1, "GSW", "ON", "GSINK"),
+    ("MKG", "nmos", 2.4, 1.5, 8, "GSINK", "VBN", "VSSA"),
+    ("MDCW", "pmos", 12.5, 2, 1, "VCASP", "VCASP", "FOOTW"),
+    ("MKRC", "nmos", 1, 0.13, 1, "VCASP", "RST", "CSW"),
+    ("MKNC", "nmos", 1, 0.13, 1, "CSW", "ON", "CSINK"),
+    ("MKCW", "nmos", 1.5, 1.5, 5, "CSINK", "VBN", "VSSA"),
+    ("MCG", "nmos", 1, 0.13, 1, "GSW", "ONB", "VSSA"),
+    ("MPC1", "pmos", 0.5, 0.13, 1, "PCMID", "RSTB", "VDDA"),
+    ("MPC2", "pmos", 0.5, 0.13, 1, "VCASP", "ON", "PCMID"),
+    ("MRAN", "nmos", 2, 0.13, 1, "GPA", "RST", "VGATE"),
+    ("MRAP", "pmos", 2, 0.13, 1, "GPA", "RSTB", "VGATE"),
+    ("MRBN", "nmos", 2, 0.13, 1, "GPB", "RST", "VGATE"),
+    ("MRBP", "pmos", 2, 0.13, 1, "GPB", "RSTB", "VGATE"),
     ("MSP1", "pmos", 1, 0.13, 1, "GP", "ONB", "VBP"),
     ("MSP2", "nmos", 1, 0.13, 1, "GP", "ON", "VBP"),
     ("MSP3", "pmos", 1, 0.13, 1, "GP", "ON", "VDDA"),
@@ -43,8 +54,10 @@ OTA1 = [
 
 # OTA1 resistors: name, first end, second end, l (um), segments in series
 OTA1_RESISTORS = [
-    ("R1", "VDDA", "TAP", 110, 5),
+    ("R1", "VDDA", "TAP", 220, 10),
     ("R2", "TAP", "FOOT", 190, 10),
+    ("R3", "HEAD", "TAPG", 27.5, 2),
+    ("R4", "HEAD", "FOOTW", 82, 4),
 ]
 
 # OTA1 capacitors: name, top plate, bottom plate, side (um)
@@ -119,7 +132,7 @@ TRACK_ORDER = [
 
 # which side of the channel each item goes, in order from the left
 TOP_ROW = ["array", "CPA", "CPB", "pmos", "CINT1", "CINT2"]
-BOTTOM_ROW = ["CHOLD", "CDUM", "CGATE", "CCASP", "R1", "R2", "nmos", "CINT3", "CINT4"]
+BOTTOM_ROW = ["CHOLD", "CDUM", "CGATE", "CCASP", "R1", "R2", "R3", "R4", "nmos", "CINT3", "CINT4"]
 
 TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.4

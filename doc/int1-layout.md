@@ -12,7 +12,7 @@ above with `layout/int1_png.py`. Nothing in the layout is drawn by hand, and no 
 Every device sits in one of two rows, above and below a horizontal routing channel of Metal4
 tracks, one track a net. The upper row holds the Cref, Coff and Cped unit array, the two PMOS
 gate coupling capacitors, the PMOS section in its own NWell, and two of the four Cint units. The
-lower row holds Chold, the dummy load, the two bias capacitors, the two rhigh resistors, the NMOS
+lower row holds Chold, the dummy load, the two bias capacitors, the four rhigh resistors, the NMOS
 section and the other two Cint units. Each device terminal reaches its track by one straight
 riser: Metal3 from the upper row, Metal5 from the lower row, so risers from the two rows never
 meet. The script stops with a list if two risers of one layer come closer than 0.7 um.
@@ -37,8 +37,9 @@ Metal2 across its middle. The input pairs and the cascodes of OTA1 are split int
 | MNCA, MNCB | A B B A | 30u/2u, ng=4 |
 
 D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
-and in the middle of each pair, and every 15 um among the other devices. R1 and R2 are drawn as
-five and ten rhigh segments in series (22 um and 19 um long).
+and in the middle of each pair, and every 15 um among the other devices. The rhigh resistors are
+drawn as segments in series: R1 as ten of 22 um, R2 as ten of 19 um, and the wake branches' R3 and
+R4 as two of 13.75 um and four of 20.5 um.
 
 Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) around a common centroid, with
 Cped in the middle and every Cref and Coff unit mirrored through it:
@@ -57,34 +58,38 @@ The other capacitors are single PCells.
 
 ## Results
 
-Run with `signoff run signoff/int1.toml` (verdict OPEN, only its phase-margin row is open):
+Run with `signoff run signoff/int1.toml` on commit 8b87dd9 (verdict OPEN, only its phase-margin row
+is open):
 
 | check | result |
 | --- | --- |
 | drc (kit KLayout deck, one thread) | 0 errors |
 | lvs | match |
-| area | int1.area_um2 = 101772 (545.8 um x 186.5 um) |
-| wiring capacitance | int1.wiring_fF = 2002 |
+| area | int1.area_um2 = 119837 (618.8 um x 193.7 um) |
+| wiring capacitance | int1.wiring_fF = 2477 |
 | planted layout fault | caught by lvs |
 
 OTA1's phase margin on the extracted integrator, with bias, int2 and the comparator as
-schematics, is 72.1 deg at typical, 72.7 at slow and 71.7 at fast in the same run (the hold case
+schematics, is 72.5 deg at typical, 73.2 at slow and 72.0 at fast in the same run (the hold case
 is the worst in each), against the 60 deg of its row. signoff counts the row as met on the
 schematic only, because the bench holds blocks that are not drawn.
 
-The extracted netlist puts these loads on the nets whose wire loads the schematic used to carry
-(fF, to every other net including the rails and shields):
+The extracted netlist of that run puts these loads on the nets whose wire loads the schematic used
+to carry (fF, every extracted capacitor on the net summed, to every other net including the rails
+and shields):
 
 | net | extracted | former estimate |
 | --- | --- | --- |
-| TOP | 128 | 50 |
-| SUM | 106 | 15 |
-| INN | 174 | 15 |
-| OUTP | 114 | 30 |
-| OUTN | 221 | 30 |
+| TOP | 163 | 50 |
+| SUM | 130 | 15 |
+| INN | 205 | 15 |
+| OUTP | 145 | 30 |
+| OUTN | 250 | 30 |
 
-The gate nodes GPA and GPB carry 92 and 83 fF, most of it the Metal5 bottom plates of CPA and
-CPB, whose top plates face the inputs as the schematic orders them.
+The gate nodes GPA and GPB carry 120 and 111 fF, most of it the Metal5 bottom plates of CPA and
+CPB, whose top plates face the inputs as the schematic orders them. OTA1's wake branches and
+power-down clamps added nine nets to the channel, which made it 73 um wider and every track that
+spans it longer.
 
 ## Changing the devices
 
