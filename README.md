@@ -41,7 +41,7 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 | block | file | contents |
 | --- | --- | --- |
-| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers |
+| `ota1`, `ota2` | `cells/ota1.sp`, `cells/ota2.sp` | starved inverter cascode OTA with split PMOS gates on coupling capacitors (levels refreshed in reset), linear-MOS CMFB pair under the starving NMOS, NMOS starving gate from a copy of the starving PMOS, starving-gate drivers; in power-down every gate level sits at a rail, and the refresh level VGATE has a branch that runs only in the wake |
 | `int1` | `cells/int1.sp`, drawn by `layout/int1.py` | OTA1, Cint1 (four units), Chold, Cref, Coff, Cped, bottom-plate drivers, TG switches, reset |
 | `int2` | `cells/int2.sp` | OTA2, Cs2 (4 units) and Cint2 (20 units) a side, switches, reset, a 2.5 Mohm rhigh bleed from each summing node to Vcm |
 | `comparator` | `cells/comparator.sp` | StrongARM with weighted U1 and U2 pairs, U1 track-and-hold, latch |
@@ -67,41 +67,40 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 ## Results
 
-Each figure below names the `.ci/run` that made it, on a clean clone with an empty HOME: that of
-commit 8e4ea61 (2026-12-23) for the analog rows, simulated in ngspice 45 with the kit's models,
-and that of commit 4c3d0ce (2026-12-24), which has the same analog, for the controller's rows.
-Where integrator 1 is in a bench it is simulated from its extracted layout (DRC clean, LVS match),
-and every other block from its schematic, so signoff labels those rows as met or missed on the
-schematic. No row comes from the model yet.
+Each figure below comes from the `.ci/run` of commit 2f8541b (2026-12-25) on a clean clone with
+an empty HOME, simulated in ngspice 45 with the kit's models, except the one row named under the
+table. Where integrator 1 is in a bench it is simulated from its extracted layout (DRC clean, LVS
+match), and every other block from its schematic, so signoff labels those rows as met or missed
+on the schematic. No row comes from the model yet.
 
 | row (limit) | typ | slow | fast | bench | netlist | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| codes at 1.0 / 1.3 / 1.6 pF (ideal 853 / 1877 / 2901 at typ) | 905 / 1926 / 2946 | 551 / 1476 / 2402 | 1254 / 2384 / 3514 | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| midpoint error (at most 4 LSB) | 0.5 LSB | 0.5 LSB | 0 LSB | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| span error, typical (at most 3 %) | 0.342 % | | | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| span error (at most 15 %) | 0.342 % | 9.619 % | 10.352 % | convert3 | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| OTA1 phase margin (at least 60 deg) | 71.7 deg (worst of three) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| OTA1 CMFB phase margin (at least 45 deg) | 75.6 deg (worst) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| OTA2 phase margin (at least 60 deg) | 66.7 deg (worst) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) | | | stability | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) | | | startup | schematic (bias) | `.ci/run` of 8e4ea61 |
-| wake-up (at most 10 us) | no figure: Vcm 3.10 % off when RUN rises | no figure: VCN moves 1.29 % while converting | no figure: Vcm 1.95 % off | wakeup | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| power-down current (at most 100 nA, fast) | | | 68.954 nA | powerdown | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.82 mV (worst) | | | mismatch | schematic (OTA1) | `.ci/run` of 8e4ea61 |
-| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 17.1 mV (worst) | | | mismatch | schematic (OTA1) | `.ci/run` of 8e4ea61 |
-| supply current over a whole conversion (at most 16 uA) | 15.717 uA | | | current | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| current with in-cycle power-down over without (at most 0.88) | 0.7378 | | | current | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 36 LSB (1926 / 1890) | | | current | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.7, OTA2 54.2 dB | OTA1 55.6, OTA2 58.1 dB | OTA1 46.2, OTA2 48.4 dB | gain | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.036 mV | 0.0093 mV | 0.26 mV | drift | int1 extracted, rest schematic | `.ci/run` of 8e4ea61 |
-| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator | schematic | `.ci/run` of 8e4ea61 |
-| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator | schematic | `.ci/run` of 8e4ea61 |
-| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases | schematic | `.ci/run` of 8e4ea61 |
-| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases | schematic | `.ci/run` of 8e4ea61 |
-| controller bench mismatches (none) | 0 (8,334 conversions) | | | logic | RTL in Icarus | `.ci/run` of 4c3d0ce |
-| controller outputs unknown after reset (none) | 0 | | | logic | RTL in Icarus | `.ci/run` of 4c3d0ce |
-| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns | | | flow | routed netlist, OpenROAD | `.ci/run` of 4c3d0ce |
-| controller routing violations (none) | 0 | | | flow | routed netlist, OpenROAD | `.ci/run` of 4c3d0ce |
+| codes at 1.0 / 1.3 / 1.6 pF, START after 200 us of power-down (ideal 853 / 1877 / 2901 at typ) | 880 / 1901 / 2921 | 554 / 1478 / 2408 | 1246 / 2370 / 3491 | convert3 | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| midpoint error (at most 4 LSB) | 0.5 LSB | 3 LSB | 1.5 LSB | convert3 | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| span error, typical (at most 3 %) | 0.342 % |  |  | convert3 | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| span error (at most 15 %) | 0.342 % | 9.473 % | 9.619 % | convert3 | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| OTA1 phase margin (at least 60 deg) | 72.0 deg (worst of three) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| OTA1 CMFB phase margin (at least 45 deg) | 76.5 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| OTA2 phase margin (at least 60 deg) | 66.8 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) |  |  | startup | schematic (bias) | `.ci/run` of 2f8541b |
+| wake-up (at most 10 us) | no figure: Vcm 1.01 % off when RUN rises in the first wake | no figure: Vcm 1.19 % off | 8.002 us | wakeup | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| power-down current (at most 100 nA, fast) |  |  | 70.884 nA | powerdown | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.83 mV (worst) |  |  | mismatch | schematic (OTA1) | `.ci/run` of 2f8541b |
+| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 16.8 mV (worst) |  |  | mismatch | schematic (OTA1) | `.ci/run` of 2f8541b |
+| supply current over a whole conversion (at most 16 uA) | 15.468 uA |  |  | current | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| current with in-cycle power-down over without (at most 0.88) | 0.7338 |  |  | current | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 34 LSB (1901 / 1867) |  |  | current | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.5, OTA2 54.6 dB | OTA1 55.6, OTA2 58.2 dB | OTA1 46.0, OTA2 46.3 dB | gain | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.058 mV | 0.072 mV | 0.173 mV | drift | int1 extracted, rest schematic | `.ci/run` of 2f8541b |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator | schematic | `.ci/run` of 2f8541b |
+| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator | schematic | `.ci/run` of 2f8541b |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases | schematic | `.ci/run` of 2f8541b |
+| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases | schematic | `.ci/run` of 2f8541b |
+| controller bench mismatches (none) | 0 (8,334 conversions) |  |  | logic | RTL in Icarus | `.ci/run` of 2f8541b |
+| controller outputs unknown after reset (none) | 0 |  |  | logic | RTL in Icarus | `.ci/run` of 2f8541b |
+| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns |  |  | flow | routed netlist, OpenROAD | `.ci/run` of 2f8541b |
+| controller routing violations (none) | 0 |  |  | flow | routed netlist, OpenROAD | `.ci/run` of 2f8541b |
 
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
 decoder's code equals the controller's CODE in every conversion above. Every row that is missed
@@ -111,28 +110,19 @@ planted layout fault (a swapped OTA1 input in the layout script) is caught by LV
 planted circuit fault (the phase generator's first timing capacitor at the third stage's size)
 by the phases bench at fast.
 
-In that run a conversion took 1,840 to 2,010 s of CPU (31 to 34 CPU-minutes) while the other
-benches shared the 8 cores, against the 8 CPU-minutes that CI needs on a 2-core machine. The
-whole `.ci/run` took 3,982 s (66 minutes) of wall time on 8 cores and ended SIGNOFF OPEN for
-both flocdc and int1.
+Typical devices and passives at 1.08 V and -40 C, where OTA1's PMOS half has the least headroom,
+are not a signoff corner; convert3 ran there once with START after 200 us of power-down
+(`signoff sim crossings/flocdc.toml convert3 --corner typ_cold_low` on commit 2f8541b) and read
+872 / 1891 / 2911, a midpoint error of 0.5 LSB against 4 and a span error of 0.439 %. The
+1.3 pF conversions of the current bench, started after 20 us of power-down instead of 200 us
+(`signoff sim signoff/flocdc.toml current --corner typ` on commit 2f8541b with START moved), read
+1901 with DYN_PD high and 1867 low, the same codes and the same 15.468 uA as after 200 us.
 
-The same cells and benches, with the controller's bench and flow added, did not pass CI on
-2026-12-24. The `.ci/run` of commit 4c3d0ce on a clean clone ended SIGNOFF FAIL after 91 minutes,
-because convert3, current, wakeup and drift hit their time-outs: each conversion had more than
-48 CPU-minutes and was still running at 90 minutes, with fifteen runs sharing the 8 cores. Every
-row that finished gave the figure in the table above, and the controller's rows are from that
-run; wake-up and drift gave none. The
-time-outs are now tripled (`patience` in the signoff configuration), which has not been through
-CI. Whether the whole run then lands inside CI's 120 minutes depends on the machine's speed.
-
-A review of commit 4ed1b56 found that the code depends on how long the macro sat in power-down
-(at slow, a conversion started after 100 us of power-down overloads from the first cycle), that
-two rows could not fail, and that the layout script routes like a general router. The repairs
-(commits 20d84b9 to eb2b86d: defined power-down levels, wake-only refresh branches, conversions
-started after 40 us of power-down, integrator 1 drawn by hand, benches in the chip's real reset
-network) did not fit in CI, whose benches timed out after 96 minutes on 8 cores, so main holds the
-tree of 4ed1b56 again. Those faults are listed in `signoff/pending`, and the repairs return once
-their benches fit in CI (`doc/failures`, the note on CI time of the settled start).
+In that `.ci/run` a conversion took 4,085 to 4,667 s of CPU (68 to 78 CPU-minutes) while the
+other benches and five niced conversions of this work shared the 8 cores, against the 8
+CPU-minutes that CI needs on a 2-core machine. The whole run took 8,886 s (148 minutes) of wall
+time on 8 cores, more than CI's 120, and ended SIGNOFF OPEN for both flocdc and int1 with no
+bench at its time-out. Both figures are in `signoff/pending`.
 
 ## Running it
 
@@ -152,7 +142,7 @@ from source and runs `make test`, which draws the layout first. Only the last li
 the list in `signoff/pending`.
 
     make convert3    # three-point conversion at typical, prints the three codes
-    make test        # Python tests, then signoff run on every configuration in signoff/
+    make test        # Python tests, then signoff run on every configuration in signoff/, side by side
 
 `make unit` runs the Python tests alone, in a few seconds. `make sim BENCH=wakeup CORNER=slow`
 runs one bench at one corner while designing, and `make crossings` runs the short block benches
@@ -166,7 +156,9 @@ convert3 and current are command benches. Each writes one deck a conversion from
 `benches/conversion.sp` (Cx and DYN_PD set per run), runs them as separate ngspice processes at
 once, each in its own folder with one thread, and decodes every bitstream with `flocdc.decode`.
 A conversion fails the bench when the decoded code differs from the controller's CODE read while
-DONE is high, when ngspice reports an error, or when its table is missing or garbled.
+DONE is high, when ngspice reports an error, or when its table is missing or garbled. START rises
+after 200 us of power-down, with the clock running from 1 us as it does on the chip, so every
+conversion starts from the levels that the macro holds however long it sleeps.
 
 | bench | conversions | figures |
 | --- | --- | --- |

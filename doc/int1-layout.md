@@ -58,8 +58,8 @@ The other capacitors are single PCells.
 
 ## Results
 
-Run with `signoff run signoff/int1.toml` on commit 8b87dd9 (verdict OPEN, only its phase-margin row
-is open):
+Run with `signoff run signoff/int1.toml` in the `.ci/run` of commit 2f8541b (verdict OPEN, only its
+phase-margin row is open):
 
 | check | result |
 | --- | --- |

@@ -31,3 +31,13 @@ One solver candidate was tried on the 1.3 pF conversion deck of eb2b86d as CI wr
 `.option method=gear reltol=1e-3 klu` in place of reltol = 1e-4. It stopped with 'timestep too
 small' at every corner (161 us at typical, 98 us at slow, 156 us at fast), so it cannot serve.
 The reltol = 1e-5 references had not finished when this was written.
+
+## Since
+
+Commit 2f8541b brought back the power-down levels and wake-only branches of both OTAs with fewer
+fingers, on the automatic floorplan, with conversions started after 200 us of power-down and the
+benches side by side. Its `.ci/run` on a clean clone (8 cores, empty HOME, 2026-12-25) took
+8,886 s (148 minutes) and ended SIGNOFF OPEN for both configurations with no bench at its
+time-out, which `patience = 3` had raised; five niced conversions of the same work ran beside it.
+A conversion took 68 to 78 CPU-minutes there. The run is still longer than CI's 120 minutes, which
+`signoff/pending` keeps under ci-time.

@@ -30,25 +30,31 @@ Each OTA now has a defined level for every node that it carries across the wake 
   at mid-supply.
 
 The VGATE branches no longer run while converting. The supply current over a conversion reads
-15.468 uA at typ (`signoff sim signoff/flocdc.toml current --corner typ` on commit 8b87dd9),
-against 15.717 uA before the fix with START 2 us after the supply ramp.
+15.468 uA at typ (the `.ci/run` of commit 2f8541b), against 15.717 uA before the fix with START
+2 us after the supply ramp (the `.ci/run` of commit 8e4ea61).
 
-With START after 200 us of power-down the three-point conversion now reads (`signoff sim
-signoff/flocdc.toml convert3` on commit 8b87dd9, and `crossings/flocdc.toml` for the corner of
-typical devices at 1.08 V and -40 C):
+With START after 200 us of power-down the three-point conversion now reads (the `.ci/run` of
+commit 2f8541b, and `signoff sim crossings/flocdc.toml convert3 --corner typ_cold_low` on the
+same commit for typical devices at 1.08 V and -40 C):
 
 | corner | codes at 1.0 / 1.3 / 1.6 pF | midpoint error (at most 4 LSB) |
 | --- | --- | --- |
 | typ | 880 / 1901 / 2921 | 0.5 LSB |
 | slow | 554 / 1478 / 2408 | 3 LSB |
-| typ devices, 1.08 V, -40 C | COLD | COLDMID |
+| fast | 1246 / 2370 / 3491 | 1.5 LSB |
+| typ devices, 1.08 V, -40 C | 872 / 1891 / 2911 | 0.5 LSB |
 
-The fast corner's figures are those of the `.ci/run` in the README.
+With START after 20 us of power-down instead of 200 us, the current bench's 1.3 pF conversions at
+typ read 1901 (DYN_PD high) and 1867 (low) and 15.468 uA, as after 200 us (`signoff sim
+signoff/flocdc.toml current --corner typ` on commit 2f8541b with START, the excitation and the stop
+time moved by 180 us). Before the fix the 1.3 pF code of convert3 moved by -169 LSB between 2 us
+and 200 us of power-down.
 
-A probe run of the whole macro (integrator 1 extracted, START after 200 us of power-down, the
-cells of commit 8b87dd9) showed VGATE, GPA, GPB and VCASP of both OTAs at exactly 0 V or VDDA
-from 50 us on. When RUN rose, VGATE had moved by 0.7 mV (typ), 4.1 mV (slow) and 0.4 mV (fast)
-over the last microsecond, so at slow it is still settling, but from the same start every time.
+A probe run of the whole macro (integrator 1 extracted, START after 200 us of power-down, the cells
+as they are in commit 2f8541b, probed on 2026-12-25 before that commit was made) showed VGATE, GPA,
+GPB and VCASP of both OTAs at exactly 0 V or VDDA from 50 us on. When RUN rose, VGATE had moved by
+0.7 mV (typ), 4.1 mV (slow) and 0.4 mV (fast) over the last microsecond, so at slow it is still
+settling, but from the same start every time.
 
 ## Benches that followed
 
