@@ -42,17 +42,14 @@ unit:
 
 # the Python tests, then every signoff configuration, whole (int1's needs its layout)
 # The configurations run side by side, because int1's single-threaded DRC would otherwise wait
-# for the whole-circuit conversions; each log is printed once all have ended.
+# for the whole-circuit conversions; make prints each log whole once its run has ended.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-run-%,$(CONFIGS))
+
 test: rtl unit layout
-	mkdir -p build/test
-	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    (signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status) & \
-	done; wait
-	status=0; for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); cat build/test/$$name.log; \
-	    [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
-	done; exit $$status
+	$(MAKE) --no-print-directory -j$(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+signoff-run-%:
+	signoff run signoff/$*.toml
 
 # one bench at one corner while designing: make sim BENCH=wakeup CORNER=slow
 sim: rtl layout
