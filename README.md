@@ -122,7 +122,9 @@ In that `.ci/run` a conversion took 4,085 to 4,667 s of CPU (68 to 78 CPU-minute
 other benches and five niced conversions of this work shared the 8 cores, against the 8
 CPU-minutes that CI needs on a 2-core machine. The whole run took 8,886 s (148 minutes) of wall
 time on 8 cores, more than CI's 120, and ended SIGNOFF OPEN for both flocdc and int1 with no
-bench at its time-out. Both figures are in `signoff/pending`.
+bench at its time-out. Its shell's `time` gave 1,079 CPU-minutes of user time, so on a
+2-core machine the same run needs at least 540 minutes, far past CI's 120-minute cut. No
+`.ci/run` under `taskset -c 0,1` is recorded yet. These figures are in `signoff/pending`.
 
 ## Running it
 
