@@ -3,7 +3,8 @@
 .param cx=1.3p
 .param dynpd=1
 
-.model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/flocdc_ctrl.vvp"]
+* the controller, copied into the run's folder by flocdc.simulate
+.model flocdc_ctrl_cosim d_cosim simulation="ivlng" sim_args=["./flocdc_ctrl.vvp"]
 
 * supplies
 * They ramp up from zero, because at slow the whole circuit finds no operating point with them at

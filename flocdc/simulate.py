@@ -2,6 +2,7 @@
 
 import os
 import re
+import shutil
 import signal
 import subprocess
 import sys
@@ -11,6 +12,9 @@ from pathlib import Path
 from flocdc import decode, waveform
 
 TABLE = "conversion.txt"
+# ngspice lowercases the deck, so an absolute path to the controller breaks in a folder with capitals;
+# each run gets its own copy under this name, which the deck names relatively.
+CONTROLLER = "flocdc_ctrl.vvp"
 SUPPLY = "i(vdda)"
 PARAMETERS = ("cx", "dynpd")
 
@@ -238,11 +242,17 @@ def conversions(bench, root, points):
     for line in dropped:
         print(f"{bench}: left out of the body (the header and netlist supply it): {line}", file=sys.stderr)
 
+    controller = Path(root) / "build" / "rtl" / CONTROLLER
+    if not controller.is_file():
+        raise RunError(f"no controller at {controller}: make rtl builds it")
+
     includes = [current.header, current.netlist, top]
     jobs = []
     for name, title, values in points:
         whole = deck(text, f"{title}, corner {current.corner}", includes, values)
         jobs.append(Job(name, current.folder / name, whole))
+        jobs[-1].folder.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(controller, jobs[-1].folder / CONTROLLER)
     return current, run(jobs, current.vddd)
 
 

@@ -53,6 +53,8 @@ class CommandBench(unittest.TestCase):
         shutil.copytree(ROOT / "flocdc", self.project / "flocdc", ignore=shutil.ignore_patterns("__pycache__"))
         shutil.copy(CASES / "conversion_body.sp", self.project / "benches" / "conversion.sp")
         (self.project / "cells" / "flocdc.sp").write_text(".subckt flocdc VDDA VSSA\n.ends\n")
+        (self.project / "build" / "rtl").mkdir(parents=True)
+        (self.project / "build" / "rtl" / "flocdc_ctrl.vvp").write_text("# stands in for the controller\n")
 
         # signoff's files and the fake simulator
         self.header = base / "header.spice"

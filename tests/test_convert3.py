@@ -117,6 +117,19 @@ class Convert3(CommandBench):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("no conversion deck", done.stderr)
 
+    def test_controller_missing(self):
+        (self.project / "build" / "rtl" / "flocdc_ctrl.vvp").unlink()
+        done = self.run_bench()
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("no controller at", done.stderr)
+        self.assertEqual(self.calls(), [])
+
+    def test_controller_in_each_folder(self):
+        done = self.run_bench()
+        self.assertEqual(done.returncode, 0, done.stderr)
+        for name in ("cx_1p0", "cx_1p3", "cx_1p6"):
+            self.assertTrue((self.work / name / "flocdc_ctrl.vvp").is_file(), name)
+
     def test_no_simulator(self):
         done = self.run_bench(PATH=str(Path(self.folder.name) / "nothing"))
         self.assertNotEqual(done.returncode, 0)
