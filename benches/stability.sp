@@ -137,127 +137,154 @@ lleftn u1n xint2.an 1e12
 xcmp vdda vssa vcm vcm outp outn vssa vdda vssa bit bitb comparator
 .ends int2_loop
 
-* cases, one per run
-* Each case is simulated alone, because the operating point of all twelve together does not
-* converge and the transient fallback cannot settle through the 1e12 H paths.
+* cases, one operating point per run
+* Each operating point is simulated alone, because the operating point of all twelve cases
+* together does not converge and the transient fallback cannot settle through the 1e12 H paths.
 * Ports after the supplies: P1 P1B P2 P2B RST RSTB, then TRK TRKB for integrator 1. Reset is
 * taken with the clock stopped, so P2 and TRK are high as well.
 * Every case has two copies, one driven by a voltage and one by a current at the break, and the
 * loop gain is combined from both (Middlebrook's double injection). Voltage injection alone is not
 * enough here, because the input gates of OTA1 load the summing node with about as much
 * capacitance as the node has to ground in the hold phase.
+* The injections and the sensor capacitor leave the operating point alone, so the cases that
+* differ only in them share one parse, and the control section sets both with alter. ngspice
+* expands every block below before it drops the unselected ones, so each block costs parse time
+* in every reset.
 .param which=1
 
 * Leave gminsteps and srcsteps at their defaults. Setting them swaps ngspice's dynamic gmin
 * stepping for the older stepping, which failed in every case here.
 .if (which == 1)
-xota1_integrate_cx1p0 vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ fwd_ota1_integrate_cx1p0 ret_ota1_integrate_cx1p0 spare1 spare2 spare3 spare4 int1_loop cx=1.0p dac=1
-xota1_integrate_cx1p0_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare5 spare6 cur_ota1_integrate_cx1p0 spare7 spare8 spare9 int1_loop cx=1.0p dic=1
+xota1_integrate vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ dfwd_ota1_integrate dret_ota1_integrate spare1 cfwd_ota1_integrate cret_ota1_integrate spare2
++ int1_loop cx=1.0p
+xota1_integrate_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
++ spare3 spare4 dcur_ota1_integrate spare5 spare6 ccur_ota1_integrate int1_loop cx=1.0p
 .endif
 .if (which == 2)
-xota1_integrate_cx1p6 vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ fwd_ota1_integrate_cx1p6 ret_ota1_integrate_cx1p6 spare10 spare11 spare12 spare13 int1_loop cx=1.6p dac=1
-xota1_integrate_cx1p6_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare14 spare15 cur_ota1_integrate_cx1p6 spare16 spare17 spare18 int1_loop cx=1.6p dic=1
+xota1_hold vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
++ dfwd_ota1_hold dret_ota1_hold spare7 cfwd_ota1_hold cret_ota1_hold spare8 int1_loop cx=1.0p
+xota1_hold_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
++ spare9 spare10 dcur_ota1_hold spare11 spare12 ccur_ota1_hold int1_loop cx=1.0p
 .endif
 .if (which == 3)
-xota1_hold vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ fwd_ota1_hold ret_ota1_hold spare19 spare20 spare21 spare22 int1_loop cx=1.0p dac=1
-xota1_hold_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ spare23 spare24 cur_ota1_hold spare25 spare26 spare27 int1_loop cx=1.0p dic=1
+xota1_reset vdda 0 0 vdda vdda 0 vdda 0 vdda 0
++ spare13 spare14 spare15 cfwd_ota1_reset cret_ota1_reset spare16 int1_loop rhold=1e15 cx=1.0p
+xota1_reset_current vdda 0 0 vdda vdda 0 vdda 0 vdda 0
++ spare17 spare18 spare19 spare20 spare21 ccur_ota1_reset int1_loop rhold=1e15 cx=1.0p
 .endif
 .if (which == 4)
-xota1_integrate_cx1p0_cm vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare28 spare29 spare30 fwd_ota1_integrate_cx1p0_cm ret_ota1_integrate_cx1p0_cm spare31 int1_loop cx=1.0p cac=1
-xota1_integrate_cx1p0_cm_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare32 spare33 spare34 spare35 spare36 cur_ota1_integrate_cx1p0_cm int1_loop cx=1.0p cic=1
+xota2_integrate vdda 0 vdda 0 0 vdda 0 vdda
++ dfwd_ota2_integrate dret_ota2_integrate spare22 cfwd_ota2_integrate cret_ota2_integrate spare23
++ int2_loop
+xota2_integrate_current vdda 0 vdda 0 0 vdda 0 vdda
++ spare24 spare25 dcur_ota2_integrate spare26 spare27 ccur_ota2_integrate int2_loop
 .endif
 .if (which == 5)
-xota1_integrate_cx1p6_cm vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare37 spare38 spare39 fwd_ota1_integrate_cx1p6_cm ret_ota1_integrate_cx1p6_cm spare40 int1_loop cx=1.6p cac=1
-xota1_integrate_cx1p6_cm_current vdda 0 0 vdda vdda 0 0 vdda vdda 0
-+ spare41 spare42 spare43 spare44 spare45 cur_ota1_integrate_cx1p6_cm int1_loop cx=1.6p cic=1
+xota2_hold vdda 0 0 vdda vdda 0 0 vdda
++ dfwd_ota2_hold dret_ota2_hold spare28 cfwd_ota2_hold cret_ota2_hold spare29 int2_loop
+xota2_hold_current vdda 0 0 vdda vdda 0 0 vdda
++ spare30 spare31 dcur_ota2_hold spare32 spare33 ccur_ota2_hold int2_loop
 .endif
 .if (which == 6)
-xota1_hold_cm vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ spare46 spare47 spare48 fwd_ota1_hold_cm ret_ota1_hold_cm spare49 int1_loop cx=1.0p cac=1
-xota1_hold_cm_current vdda 0 vdda 0 0 vdda 0 vdda 0 vdda
-+ spare50 spare51 spare52 spare53 spare54 cur_ota1_hold_cm int1_loop cx=1.0p cic=1
+xota2_reset vdda 0 0 vdda vdda 0 vdda 0
++ spare34 spare35 spare36 cfwd_ota2_reset cret_ota2_reset spare37 int2_loop rhold=1e15
+xota2_reset_current vdda 0 0 vdda vdda 0 vdda 0
++ spare38 spare39 spare40 spare41 spare42 ccur_ota2_reset int2_loop rhold=1e15
 .endif
-.if (which == 7)
-xota1_reset_cm vdda 0 0 vdda vdda 0 vdda 0 vdda 0
-+ spare55 spare56 spare57 fwd_ota1_reset_cm ret_ota1_reset_cm spare58 int1_loop rhold=1e15 cx=1.0p cac=1
-xota1_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0 vdda 0
-+ spare59 spare60 spare61 spare62 spare63 cur_ota1_reset_cm int1_loop rhold=1e15 cx=1.0p cic=1
-.endif
-.if (which == 8)
-xota2_integrate vdda 0 vdda 0 0 vdda 0 vdda
-+ fwd_ota2_integrate ret_ota2_integrate spare64 spare65 spare66 spare67 int2_loop dac=1
-xota2_integrate_current vdda 0 vdda 0 0 vdda 0 vdda
-+ spare68 spare69 cur_ota2_integrate spare70 spare71 spare72 int2_loop dic=1
-.endif
-.if (which == 9)
-xota2_hold vdda 0 0 vdda vdda 0 0 vdda
-+ fwd_ota2_hold ret_ota2_hold spare73 spare74 spare75 spare76 int2_loop dac=1
-xota2_hold_current vdda 0 0 vdda vdda 0 0 vdda
-+ spare77 spare78 cur_ota2_hold spare79 spare80 spare81 int2_loop dic=1
-.endif
-.if (which == 10)
-xota2_integrate_cm vdda 0 vdda 0 0 vdda 0 vdda
-+ spare82 spare83 spare84 fwd_ota2_integrate_cm ret_ota2_integrate_cm spare85 int2_loop cac=1
-xota2_integrate_cm_current vdda 0 vdda 0 0 vdda 0 vdda
-+ spare86 spare87 spare88 spare89 spare90 cur_ota2_integrate_cm int2_loop cic=1
-.endif
-.if (which == 11)
-xota2_hold_cm vdda 0 0 vdda vdda 0 0 vdda
-+ spare91 spare92 spare93 fwd_ota2_hold_cm ret_ota2_hold_cm spare94 int2_loop cac=1
-xota2_hold_cm_current vdda 0 0 vdda vdda 0 0 vdda
-+ spare95 spare96 spare97 spare98 spare99 cur_ota2_hold_cm int2_loop cic=1
-.endif
-.if (which == 12)
-xota2_reset_cm vdda 0 0 vdda vdda 0 vdda 0
-+ spare100 spare101 spare102 fwd_ota2_reset_cm ret_ota2_reset_cm spare103 int2_loop rhold=1e15 cac=1
-xota2_reset_cm_current vdda 0 0 vdda vdda 0 vdda 0
-+ spare104 spare105 spare106 spare107 spare108 cur_ota2_reset_cm int2_loop rhold=1e15 cic=1
-.endif
+
+* The sweep keeps its own operating point, so no separate op is run for the check.
+.option keepopinfo
 
 .control
 set names = ( ota1_integrate_cx1p0 ota1_integrate_cx1p6 ota1_hold ota1_integrate_cx1p0_cm ota1_integrate_cx1p6_cm ota1_hold_cm ota1_reset_cm ota2_integrate ota2_hold ota2_integrate_cm ota2_hold_cm ota2_reset_cm )
+set loops = ( ota1_integrate ota1_integrate ota1_hold ota1_integrate ota1_integrate ota1_hold ota1_reset ota2_integrate ota2_hold ota2_integrate ota2_hold ota2_reset )
+set blocks = ( 1 1 2 1 1 2 3 4 5 4 5 6 )
+set sensors = ( 1.0p 1.6p 1.0p 1.0p 1.6p 1.0p 1.0p )
 set figures = ( ota1_pm_deg ota1_cm_pm_deg ota2_pm_deg ota2_cm_pm_deg )
-set last = ( 3 7 9 12 )
-set group = 1
-set worst = 1000
-set failed = 0
+set first = ( 0 3 7 9 )
+set last = ( 2 6 8 11 )
 
-foreach index 1 2 3 4 5 6 7 8 9 10 11 12
+* results of every case, kept for the groups
+setplot new
+set results = $curplot
+let margins = vector(12) * 0 + 1000
+let failures = vector(12) * 0
+
+* cases in the order of their blocks, so each block is parsed once
+set parsed = 1
+foreach index 1 2 4 5 3 6 7 8 10 9 11 12
   set case = $names[$index]
-  alterparam which = $index
-  reset
+  set loop = $loops[$index]
+  if $blocks[$index] <> $parsed
+    alterparam which = $blocks[$index]
+    reset
+    set parsed = $blocks[$index]
+  end
 
-  * operating point
+  * injection and sensor
+  set cm = 0
+  if $index > 3 & $index < 8
+    set cm = 1
+  end
+  if $index > 9
+    set cm = 1
+  end
+  let differential = 1 - $cm
+  set dm = "$&differential"
+  set port = d
+  if $cm = 1
+    set port = c
+  end
+  if $index < 8
+    alter c.x{$loop}.csensor = $sensors[$index]
+    alter c.x{$loop}_current.csensor = $sensors[$index]
+    alter @v.x{$loop}.vdiff[acmag] = $dm
+    alter @i.x{$loop}_current.idiff[acmag] = $dm
+  else
+    alter @v.x{$loop}.vdiffp[acmag] = $dm
+    alter @v.x{$loop}.vdiffn[acmag] = $dm
+    alter @i.x{$loop}_current.idiffp[acmag] = $dm
+    alter @i.x{$loop}_current.idiffn[acmag] = $dm
+  end
+  alter @v.x{$loop}.vcmp[acmag] = $cm
+  alter @v.x{$loop}.vcmn[acmag] = $cm
+  alter @i.x{$loop}_current.icmp[acmag] = $cm
+  alter @i.x{$loop}_current.icmn[acmag] = $cm
+
+  * loop gain from both injections
+  * 25 points a decade moved no margin by more than 0.03 deg and no crossover by more than 0.1%
+  * against 50, at typ, slow and fast. The sweep keeps its ends, because the reset and OTA2
+  * common-mode cases peak within a point of 10 Hz.
+  ac dec 25 10 10g
+  set sweep = $curplot
+  let f = real(frequency)
+  let tv = -v({$port}ret_{$loop}) / v({$port}fwd_{$loop})
+  let ti = v({$port}cur_{$loop}) / (1 - v({$port}cur_{$loop}))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  let tdb = db(t)
+  let tph = cph(t) * 180 / pi
+
+  * operating point of the sweep
   * A transient fallback leaves the 1e12 H paths open, so the point is checked, not trusted.
-  op
-  let outp = v(x{$case}.outp)
-  let outn = v(x{$case}.outn)
-  let inputs = v(x{$case}.inputs)
-  let vcm = v(x{$case}.vcm)
+  setplot previous
+  let outp = v(x{$loop}.outp)
+  let outn = v(x{$loop}.outn)
+  let inputs = v(x{$loop}.inputs)
+  let vcm = v(x{$loop}.vcm)
   echo "$case operating point: outputs $&outp $&outn V, inputs $&inputs V, vcm $&vcm V"
   set good = 1
   if abs(outp - outn) > 0.05 | abs(inputs - vcm) > 0.02 | outp < 0.3 | outp > 0.9
     set good = 0
   end
 
-  * loop gain from both injections
-  ac dec 50 10 10g
-  let f = real(frequency)
+  * The sweep's plot holds every node of both copies, and each step of the searches below
+  * scans them, so the searches run on copies in a plot of their own.
+  setplot new
+  let f = {$sweep}.f
+  let tdb = {$sweep}.tdb
+  let tph = {$sweep}.tph
   let n = length(f)
-  let tv = -v(ret_{$case}) / v(fwd_{$case})
-  let ti = v(cur_{$case}) / (1 - v(cur_{$case}))
-  let t = (tv * ti - 1) / (tv + ti + 2)
-  let tdb = db(t)
-  let tph = cph(t) * 180 / pi
 
   * margin at every 0 dB crossing, the smallest kept
   let margin = 1000
@@ -291,46 +318,37 @@ foreach index 1 2 3 4 5 6 7 8 9 10 11 12
 
   * A case that cannot be measured fails its group: a wrong operating point, no crossover, or
   * a common-mode loop gain under 30 dB sets the group's figure to 0.
-  set cm = 0
-  if $index > 3 & $index < 8
-    set cm = 1
-  end
-  if $index > 9
-    set cm = 1
-  end
+  let slot = $index - 1
   if $good = 0
     echo "$case: operating point is not the integrating one, the group fails"
-    set failed = 1
+    let {$results}.failures[slot] = 1
   else
     echo "{$case}_dc_gain_db = $&gain"
     if crossing > 0
       let ugf = crossing / 1e6
       echo "{$case}_pm_deg = $&margin"
       echo "{$case}_ugf_mhz = $&ugf"
-      if margin < $worst
-        set worst = "$&margin"
-      end
+      let {$results}.margins[slot] = margin
     else
       echo "$case: no 0 dB crossing from 10 Hz to 10 GHz, the group fails"
-      set failed = 1
+      let {$results}.failures[slot] = 1
     end
     if $cm = 1 & gain < 30
       echo "$case: common-mode loop gain under 30 dB, the group fails"
-      set failed = 1
+      let {$results}.failures[slot] = 1
     end
   end
+end
 
-  * worst case of each OTA and loop
-  if $index = $last[$group]
-    if $failed = 1
-      echo "$figures[$group] = 0"
-    else
-      echo "$figures[$group] = $worst"
-    end
-    let next = $group + 1
-    set group = "$&next"
-    set worst = 1000
-    set failed = 0
+* worst case of each OTA and loop
+setplot $results
+foreach group 1 2 3 4
+  let worst = vecmin(margins[$first[$group], $last[$group]])
+  let failed = vecmax(failures[$first[$group], $last[$group]])
+  if failed > 0
+    echo "$figures[$group] = 0"
+  else
+    echo "$figures[$group] = $&worst"
   end
 end
 .endc
