@@ -34,8 +34,10 @@ CLB bs 0 20f
 
 .option method=gear reltol=1e-4
 .control
+* ngspice drops trtol to 1 when XSPICE devices are present; 7 is its usual value.
+set xtrtol=7
 save v(start) v(clk) v(xdut.run) v(xdut.vbp1) v(xdut.vbn1) v(xdut.vbp2) v(xdut.vbn2) v(xdut.vcp) v(xdut.vcn) v(xdut.vcm) v(xdut.vtop) v(cx)
-* Steps stay under 5 ns, as in the conversion deck.
+* Steps stay under 5 ns, because the reset and the wakes fall between clock edges.
 tran 2n 91u 0 5n
 set wr_singlescale
 set wr_vecnames

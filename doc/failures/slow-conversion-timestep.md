@@ -39,3 +39,10 @@ The conversion deck caps the step at 5 ns (`tran 2n 272u 0 5n`). The quiet half-
 about 20% more points. The cause inside ngspice is not found; the stops are most likely a badly
 conditioned solve after long steps, since every run with long quiet steps could stop and every
 stop followed one.
+
+## Since
+
+The conversion deck now caps the step at 100 ns and takes every CLK edge in steps of at most
+5 ns through a mark source with breakpoints every 5 ns from 10 ns before to 120 ns after each
+edge, with ngspice's trtol back at 7 (see the note on CI time on two cores). A single mark 20 ns
+before each edge was not enough: that run stopped at slow, 48 ns after an edge.
