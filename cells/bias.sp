@@ -12,7 +12,14 @@ XMCN2 COREDRAIN NGATE CORESRC VSSA sg13_lv_nmos w=16u l=4u ng=8 as=3.4p ad=2.72p
 XMCNS PGATE EN COREDRAIN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; leakage stack
 XMCP1 NGATE PGATE VDDA VDDA sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u  ; long L, 1:1 mirror
 XMCP2 PGATE PGATE VDDA VDDA sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u  ; long L, 1:1 mirror
-XRC CORESRC VSSA VSSA rppd w=0.5u l=119.6u b=7  ; eight legs in one serpentine, about 490k
+XRC1 CORESRC CORER1 VSSA rppd w=0.5u l=120u  ; 8 x 120u gives about 490k
+XRC2 CORER1 CORER2 VSSA rppd w=0.5u l=120u  ; same segment
+XRC3 CORER2 CORER3 VSSA rppd w=0.5u l=120u  ; same segment
+XRC4 CORER3 CORER4 VSSA rppd w=0.5u l=120u  ; same segment
+XRC5 CORER4 CORER5 VSSA rppd w=0.5u l=120u  ; same segment
+XRC6 CORER5 CORER6 VSSA rppd w=0.5u l=120u  ; same segment
+XRC7 CORER6 CORER7 VSSA rppd w=0.5u l=120u  ; same segment
+XRC8 CORER7 VSSA VSSA rppd w=0.5u l=120u  ; same segment
 
 * NMOS mirror master
 XMMP NBIAS PGATE VDDA VDDA sg13_lv_pmos w=1u l=8u ng=2 as=0.34p ad=0.17p ps=3.36u pd=1.68u  ; copies the core current
@@ -88,7 +95,14 @@ XMT2A T2ADRAIN CTATGATE CTATSRC VSSA sg13_lv_nmos w=3u l=1u ng=10 as=0.612p ad=0
 XMT2AS PREP EN T2ADRAIN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; leakage stack
 XMT2B T2BDRAIN CTATGATE CTATSRC VSSA sg13_lv_nmos w=0.6u l=1u ng=2 as=0.204p ad=0.102p ps=2.56u pd=1.28u  ; 2 fingers to the OTA line
 XMT2BS PREF EN T2BDRAIN VSSA sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; leakage stack
-XRT CTATSRC VSSA VSSA rppd w=0.5u l=119.6u b=7  ; same serpentine as the core
+XRT1 CTATSRC CTATR1 VSSA rppd w=0.5u l=120u  ; same string as the core
+XRT2 CTATR1 CTATR2 VSSA rppd w=0.5u l=120u  ; same segment
+XRT3 CTATR2 CTATR3 VSSA rppd w=0.5u l=120u  ; same segment
+XRT4 CTATR3 CTATR4 VSSA rppd w=0.5u l=120u  ; same segment
+XRT5 CTATR4 CTATR5 VSSA rppd w=0.5u l=120u  ; same segment
+XRT6 CTATR5 CTATR6 VSSA rppd w=0.5u l=120u  ; same segment
+XRT7 CTATR6 CTATR7 VSSA rppd w=0.5u l=120u  ; same segment
+XRT8 CTATR7 VSSA VSSA rppd w=0.5u l=120u  ; same segment
 XCT CTATGATE VSSA cap_cmim w=5u l=5u  ; about 40 fF, loop compensation
 
 * replica-side PMOS reference

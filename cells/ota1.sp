@@ -42,11 +42,8 @@ XMRB CR VCN VSSA VSSA sg13_lv_nmos w=0.3u l=3u ng=1 as=0.102p ad=0.102p ps=1.28u
 * A sink on VBN pulls about 0.3 uA through rhigh, so the cascode foot sits two starving drops below
 * VDDA, and its diode copies the cascode density, so SPA lands near the foot. Because the drop
 * follows rhigh, it shrinks at fast and hot where a copy of the bias current alone would grow.
-* Each rhigh is one bent PCell, written here with the stripe l, bends and poly space it is drawn
-* with, which LVS needs. The model adds about 2 um for each bend, so R1 to R4 keep 220, 190,
-* 27.5 and 82 um.
-XR1 VDDA TAP VSSA rhigh w=0.5u l=20.2u b=9 ps=1.5u  ; carries the cascode sink alone
-XR2 TAP FOOT VSSA rhigh w=0.5u l=17.2u b=9 ps=1.5u
+XR1 VDDA TAP VSSA rhigh w=0.5u l=220u  ; carries the cascode sink alone
+XR2 TAP FOOT VSSA rhigh w=0.5u l=190u
 XMDC VCASP VCASP FOOT VDDA sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u  ; cascode length
 * OTA2's narrow sink. A wider and longer sink of the same density kept its drop as large at slow
 * and cold as at typ, which put the PMOS cascode in triode there.
@@ -62,13 +59,13 @@ XCCASP VCASP VDDA cap_cmim w=18u l=18u  ; 0.5 pF against the cascode gate kick a
 * same width, and the wake level is that of the main branch.
 XMHO HEADON ONB VDDA VDDA sg13_lv_pmos w=8u l=0.3u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cuts both branches in power-down
 XMHR HEAD REFB HEADON VDDA sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; and while converting
-XR3 HEAD TAPG VSSA rhigh w=0.5u l=12.75u b=1 ps=1.5u  ; an eighth of the cascode tap for eight times the current
+XR3 HEAD TAPG VSSA rhigh w=0.5u l=27.5u  ; an eighth of the cascode tap for eight times the current
 XMDG VGATE VGATE TAPG VDDA sg13_lv_pmos w=20u l=2u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u  ; eight 2.5u diodes in two fingers, input length
 XMKR VGATE REF GSW VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; off while converting
 XMKN GSW ON GSINK VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKG GSINK VBN VSSA VSSA sg13_lv_nmos w=2.4u l=1.5u ng=8 as=0.61p ad=0.61p ps=7.4u pd=7.4u  ; eight sink fingers
 * The copies' switches sit on the drain side, so the copied sinks keep the main sink's gate voltage.
-XR4 HEAD FOOTW VSSA rhigh w=0.5u l=19u b=3 ps=1.5u  ; both cascode resistors over five
+XR4 HEAD FOOTW VSSA rhigh w=0.5u l=82u  ; both cascode resistors over five
 XMDCW VCASP VCASP FOOTW VDDA sg13_lv_pmos w=12.5u l=2u ng=1 as=4.25p ad=4.25p ps=26.68u pd=26.68u  ; five cascode diodes in one
 XMKRC VCASP REF CSW VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMKNC CSW ON CSINK VSSA sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

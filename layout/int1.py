@@ -52,17 +52,13 @@ OTA1 = [
     ("MRB", "nmos", 0.3, 3, 1, "CR", "VCN", "VSSA"),
 ]
 
-# OTA1 resistors: name, first end, second end, l of each stripe (um), bends
-# The stripes sit on a 2 um pitch (1.5 um poly space), which leaves the rest of the lower row where
-# it was. The bend counts are odd, which keeps both heads at the bottom. With an even count at this
-# poly space the PCell leaves its top bends out of the SalBlock.
+# OTA1 resistors: name, first end, second end, l (um), segments in series
 OTA1_RESISTORS = [
-    ("R1", "VDDA", "TAP", 20.2, 9),
-    ("R2", "TAP", "FOOT", 17.2, 9),
-    ("R3", "HEAD", "TAPG", 12.75, 1),
-    ("R4", "HEAD", "FOOTW", 19, 3),
+    ("R1", "VDDA", "TAP", 220, 10),
+    ("R2", "TAP", "FOOT", 190, 10),
+    ("R3", "HEAD", "TAPG", 27.5, 2),
+    ("R4", "HEAD", "FOOTW", 82, 4),
 ]
-RESISTOR_SPACE = 1.5
 
 # OTA1 capacitors: name, top plate, bottom plate, side (um)
 OTA1_CAPS = [
@@ -270,15 +266,22 @@ def tap(name, model):
 
 # resistors
 
-def resistor(name, first, second, length, bends):
+def resistor(name, first, second, length, segments):
     item = Item(name, "res")
-    device = pcell("rhigh", {"w": "0.5u", "l": um(length), "b": str(bends), "ps": um(RESISTOR_SPACE)})
-    item.cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    piece = length / segments
+    device = pcell("rhigh", {"w": "0.5u", "l": um(piece)})
+    pitch = 2.0
+    for index in range(segments):
+        item.cell.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans(index * pitch, 0)))
 
-    # the two contact heads, left one first
-    heads = sorted(shapes_of(device, "Metal1"), key=lambda head: head.left)
-    for head, net in zip(heads, (first, second)):
-        item.pins.append((head.center().x, head.center().y, "Metal1", net))
+    # heads alternate between the bottom and the top ends
+    for index in range(segments - 1):
+        y = -0.28 if index % 2 else piece + 0.28
+        item.cell.shapes(layer("Metal1")).insert(
+            box(index * pitch + 0.02, y - 0.13, (index + 1) * pitch + 0.48, y + 0.13))
+    item.pins.append((0.25, -0.28, "Metal1", first))
+    last = (segments - 1) * pitch + 0.25
+    item.pins.append((last, piece + 0.28 if segments % 2 else -0.28, "Metal1", second))
     return item
 
 

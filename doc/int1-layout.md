@@ -37,11 +37,9 @@ Metal2 across its middle. The input pairs and the cascodes of OTA1 are split int
 | MNCA, MNCB | A B B A | 30u/2u, ng=4 |
 
 D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
-and in the middle of each pair, and every 15 um among the other devices. Each rhigh resistor is
-one bent PCell with its stripes on a 2 um pitch: R1 is ten stripes of 20.2 um, R2 ten of 17.2 um,
-and the wake branches' R3 and R4 two of 12.75 um and four of 19 um. The kit's model counts about
-2 um for each bend, so the resistors stay 220, 190, 27.5 and 82 um long. Their schematic lines
-give l, b and ps as drawn, which LVS needs, and the extraction holds one device for each.
+and in the middle of each pair, and every 15 um among the other devices. The rhigh resistors are
+drawn as segments in series: R1 as ten of 22 um, R2 as ten of 19 um, and the wake branches' R3 and
+R4 as two of 13.75 um and four of 20.5 um.
 
 Cref, Coff and Cped are fifteen 150 fF units (9.95 um square) around a common centroid, with
 Cped in the middle and every Cref and Coff unit mirrored through it:
