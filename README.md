@@ -119,12 +119,20 @@ are not a signoff corner; convert3 ran there once with START after 200 us of pow
 1901 with DYN_PD high and 1867 low, the same codes and the same 15.468 uA as after 200 us.
 
 In that `.ci/run` a conversion took 4,085 to 4,667 s of CPU (68 to 78 CPU-minutes) while the
-other benches and five niced conversions of this work shared the 8 cores, against the 8
-CPU-minutes that CI needs on a 2-core machine. The whole run took 8,886 s (148 minutes) of wall
-time on 8 cores, more than CI's 120, and ended SIGNOFF OPEN for both flocdc and int1 with no
-bench at its time-out. Its shell's `time` gave 1,079 CPU-minutes of user time, so on a
-2-core machine the same run needs at least 540 minutes, far past CI's 120-minute cut. No
-`.ci/run` under `taskset -c 0,1` is recorded yet. These figures are in `signoff/pending`.
+other benches and five niced conversions shared the 8 cores, and the whole run 8,886 s of wall
+time and 1,079 CPU-minutes of user time. CI's 2-core machine did not finish it in 120 minutes.
+The conversion deck now sets `xtrtol=7` and takes 100 ns steps between 5 ns windows at the CLK
+edges, the wakeup deck sets `xtrtol=7`, and the stability deck solves one operating point a case
+(failure note on CI time on two cores). A whole 1.3 pF conversion with the new deck took 2,499 s
+of CPU at typ, with five to eight other runs on the 8 cores, and read 1901 / 1477 / 2371 at typ /
+slow / fast, against 1901 / 1478 / 2370 with the old deck and 1901 at typ with reltol = 1e-5.
+No whole `.ci/run` of the current tree has ended. The one of commit 8bbb6e0, which also held
+single-device resistors that were later taken back, ran under `taskset -c 0,1` from 16:28 and
+after 120 minutes had ended only int1's configuration and was still in the first two corners of
+convert3, so on this machine's two cores it needs well over 120 minutes. Its run on the other six
+cores ended SIGNOFF FAIL for int1, because the stability deck found no operating point for
+OTA1's hold case at slow on those resistors, and was stopped there. These figures are in
+`signoff/pending`.
 
 ## Running it
 
@@ -160,7 +168,11 @@ once, each in its own folder with one thread, and decodes every bitstream with `
 A conversion fails the bench when the decoded code differs from the controller's CODE read while
 DONE is high, when ngspice reports an error, or when its table is missing or garbled. START rises
 after 200 us of power-down, with the clock running from 1 us as it does on the chip, so every
-conversion starts from the levels that the macro holds however long it sleeps.
+conversion starts from the levels that the macro holds however long it sleeps. ngspice takes each
+CLK edge in steps of at most 5 ns, set by a mark source in the deck whose breakpoints fall every
+5 ns from 10 ns before to 120 ns after the edge, and the rest in steps of up to 100 ns. The deck
+sets `xtrtol=7`, because ngspice otherwise lowers its truncation tolerance to 1 as soon as XSPICE
+devices are in the circuit.
 
 | bench | conversions | figures |
 | --- | --- | --- |

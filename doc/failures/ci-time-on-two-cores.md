@@ -30,8 +30,6 @@ We profiled cut and whole copies of the 1.3 pF conversion deck of 2f8541b with n
 
 ## Fix
 
-- Both resistor strings in the bias are one serpentine each, and the layout draws OTA1's
-  resistors as one bent PCell each, so a whole-circuit run holds 14 resistors instead of 50.
 - The conversion deck sets `xtrtol=7`, caps steps at 100 ns, and takes every CLK edge in steps of
   at most 5 ns through a mark source whose breakpoints fall every 5 ns from 10 ns before to 120 ns
   after each edge. The wakeup deck sets `xtrtol=7` and keeps its 5 ns cap, because its reset
@@ -39,9 +37,19 @@ We profiled cut and whole copies of the 1.3 pF conversion deck of 2f8541b with n
 - The stability deck keeps the sweep's operating point, parses six blocks instead of twelve and
   searches in a small plot, at 27 to 33% of its CPU with every figure within 0.022 deg.
 
+## Tried and taken back
+
+Both resistor strings in the bias as one serpentine each, and OTA1's resistors drawn as one bent
+PCell each (DRC clean, LVS match, 14 resistors in a whole-circuit run instead of 50, each within
+0.02% of its old value), were in commit f502a20. In the `.ci/run` of commit 8bbb6e0 the
+stability deck then found no operating point for OTA1's hold case at slow, in both
+configurations (dynamic gmin, true gmin and source stepping all failed), where the same deck on
+the old resistors had met every case at every corner. There was no time left to find why, so
+commit 0565a95 takes the resistors back.
+
 ## Checks
 
-Whole 1.3 pF conversions of the deck of commit 2f8541b (the cells before the resistor change),
+Whole 1.3 pF conversions of the deck of commit 2f8541b, on the cells that main still has,
 each alone in its folder, with five to eight other runs on the 8 cores:
 
 | steps | typ | slow | fast | CPU at typ |
@@ -50,6 +58,7 @@ each alone in its folder, with five to eight other runs on the 8 cores:
 | 5 ns cap, `xtrtol=7` | 1901 |  |  | 3,001 s |
 | 20 ns cap, `xtrtol=7` | 1901 |  |  | 2,366 s |
 | 100 ns cap, 5 ns marks at the edges, `xtrtol=7` (the deck now) | 1901 | 1477 | 2371 | 2,499 s |
+| 5 ns cap, trtol 1, reltol = 1e-5 (the tighter reference) | 1901 |  |  | 6,906 s |
 
-The supply current at typ read 15.469 uA with the deck now, against 15.468 uA. A run at
-reltol = 1e-5 of the old deck at typ is the tighter reference.
+The supply current at typ read 15.469 uA with the deck now, 15.468 uA with the old deck and
+15.466 uA at reltol = 1e-5. The slow and fast references at reltol = 1e-5 were not run.
