@@ -120,14 +120,15 @@ are not a signoff corner; convert3 ran there once with START after 200 us of pow
 
 In that `.ci/run` a conversion took 4,085 to 4,667 s of CPU (68 to 78 CPU-minutes) while the
 other benches and five niced conversions shared the 8 cores, and the whole run 8,886 s of wall
-time and 1,079 CPU-minutes of user time. CI's 2-core machine did not finish it in 120 minutes.
+time and 1,079 CPU-minutes of user time. CI's 2-core machine did not finish the `.ci/run` of
+commit f377a33, the same circuit and benches, in 120 minutes.
 The conversion deck now sets `xtrtol=7` and takes 100 ns steps between 5 ns windows at the CLK
 edges, the wakeup deck sets `xtrtol=7`, and the stability deck solves one operating point a case
 (failure note on CI time on two cores). A whole 1.3 pF conversion with the new deck took 2,499 s
 of CPU at typ, with five to eight other runs on the 8 cores, and read 1901 / 1477 / 2371 at typ /
 slow / fast, against 1901 / 1478 / 2370 with the old deck and 1901 at typ with reltol = 1e-5.
 No whole `.ci/run` of the current tree has ended. The one of commit 8bbb6e0, which also held
-single-device resistors that were later taken back, ran under `taskset -c 0,1` from 16:28 and
+single-device resistors that were later taken back, ran under `taskset -c 0,1` on 2026-12-25 and
 after 120 minutes had ended only int1's configuration and was still in the first two corners of
 convert3, so on this machine's two cores it needs well over 120 minutes. Its run on the other six
 cores ended SIGNOFF FAIL for int1, because the stability deck found no operating point for
