@@ -9,6 +9,11 @@ mkdir -p "$work"
 # Yosys's abc can hang under a long TMPDIR when TERM is unset or dumb.
 export TMPDIR=/tmp
 
+# The flow's steps run one after another. Its Makefile has no rule for 2_1_floorplan.sdc, which the
+# floorplan step writes beside its .odb, so a make that inherits a parent's -j asks for that file
+# before the step has run and stops at once.
+unset MAKEFLAGS MFLAGS
+
 cd "$work"
 exec make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" "$@"
