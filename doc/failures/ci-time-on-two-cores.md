@@ -62,3 +62,10 @@ each alone in its folder, with five to eight other runs on the 8 cores:
 
 The supply current at typ read 15.469 uA with the deck now, 15.468 uA with the old deck and
 15.466 uA at reltol = 1e-5. The slow and fast references at reltol = 1e-5 were not run.
+
+## Since
+
+The project's CI ran commit 7389ef4, with the decks above and the old resistors, in 4,596 s, and
+its `.ci/run` here on 8 cores took 4,166 s, with 1,858 to 2,148 s of CPU a conversion. Both
+ended SIGNOFF FAIL only at the flow bench, which stopped at once under the parallel make (failure
+note on the flow under a parallel make); every other row met or stood in `signoff/pending`.
