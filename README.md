@@ -69,12 +69,12 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 Each figure below comes from the `.ci/run` of commit 7389ef4 (2026-12-25, 8 cores) on a clean
 clone with an empty HOME, simulated in ngspice 45 with the kit's models, except the flow rows and
-the one row named under the table. That run ended SIGNOFF FAIL only because the flow bench
-stopped at once under the parallel make (failure note on the flow under a parallel make); the
-flow rows come from `MAKEFLAGS=-j2 flow/run.sh` on commit cf5be85, which mends that, and the
-circuits and other benches are the same in both commits. Where integrator 1 is in a bench it is simulated from its extracted layout (DRC clean, LVS
-match), and every other block from its schematic, so signoff labels those rows as met or missed
-on the schematic. No row comes from the model yet.
+the one row named under the table. That run ended SIGNOFF FAIL only because the flow bench stopped
+at once under the parallel make (failure note on the flow under a parallel make); the flow rows
+come from `MAKEFLAGS=-j2 flow/run.sh` on commit cf5be85, which mends that, and the circuits and
+other benches are the same in both commits. Where integrator 1 is in a bench it is simulated from
+its extracted layout (DRC clean, LVS match), and every other block from its schematic, so signoff
+labels those rows as met or missed on the schematic. No row comes from the model yet.
 
 | row (limit) | typ | slow | fast | bench | netlist | run |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -121,18 +121,17 @@ are not a signoff corner; convert3 ran there once with START after 200 us of pow
 (`signoff sim signoff/flocdc.toml current --corner typ` on commit 2f8541b with START moved), read
 1901 with DYN_PD high and 1867 low, the same codes and the same 15.468 uA as after 200 us.
 
-The conversion deck sets `xtrtol=7` and takes 100 ns steps between 5 ns windows at the CLK
-edges, the wakeup deck sets `xtrtol=7`, and the stability deck solves one operating point a case
-(failure note on CI time on two cores). In the `.ci/run` of commit 7389ef4 a whole conversion
-took 1,858 to 2,148 s of CPU (31 to 36 CPU-minutes) with fourteen ngspice runs sharing the
-8 cores, and the whole run 4,166 s of wall time. The project's CI ran the same commit in 4,596 s
-and stopped at the same flow bench; commit f377a33, with the circuits and old decks of commit
-2f8541b (4,085 to 4,667 s of CPU a conversion, 8,886 s on 8 cores here), had not ended there in
-120 minutes. The
-one `.ci/run` timed here under `taskset -c 0,1` is of commit 8bbb6e0, which also held
-single-device resistors that were later taken back: after 120 minutes it had ended only int1's
-configuration and was still in the first two corners of convert3, so this machine's two cores
-need well over 120 minutes for the run. These figures are in `signoff/pending`.
+The conversion deck sets `xtrtol=7` and takes 100 ns steps between 5 ns windows at the CLK edges,
+the wakeup deck sets `xtrtol=7`, and the stability deck solves one operating point a case (failure
+note on CI time on two cores). In the `.ci/run` of commit 7389ef4 a whole conversion took 1,858 to
+2,148 s of CPU (31 to 36 CPU-minutes) with fourteen ngspice runs sharing the 8 cores, and the
+whole run 4,166 s of wall time. The project's CI ran the same commit in 4,596 s and stopped at the
+same flow bench; commit f377a33, with the circuits and old decks of commit 2f8541b (4,085 to 4,667
+s of CPU a conversion, 8,886 s on 8 cores here), had not ended there in 120 minutes. The one
+`.ci/run` timed here under `taskset -c 0,1` is of commit 8bbb6e0, which also held single-device
+resistors that were later taken back: after 120 minutes it had ended only int1's configuration and
+was still in the first two corners of convert3, so this machine's two cores need well over 120
+minutes for the run. These figures are in `signoff/pending`.
 
 ## Running it
 
