@@ -114,12 +114,15 @@ planted circuit fault (the phase generator's first timing capacitor at the third
 by the phases bench at fast.
 
 Typical devices and passives at 1.08 V and -40 C, where OTA1's PMOS half has the least headroom,
-are not a signoff corner; convert3 ran there once with START after 200 us of power-down
-(`signoff sim crossings/flocdc.toml convert3 --corner typ_cold_low` on commit 2f8541b) and read
-872 / 1891 / 2911, a midpoint error of 0.5 LSB against 4 and a span error of 0.439 %. The
-1.3 pF conversions of the current bench, started after 20 us of power-down instead of 200 us
-(`signoff sim signoff/flocdc.toml current --corner typ` on commit 2f8541b with START moved), read
-1901 with DYN_PD high and 1867 low, the same codes and the same 15.468 uA as after 200 us.
+are not a signoff corner; convert3 ran there with START after 200 us of power-down (`signoff sim
+crossings/flocdc.toml convert3 --corner typ_cold_low` on commit 2f8541b) and read 872 / 1891 /
+2911, a midpoint error of 0.5 LSB against 4 and a span error of 0.439 %. That run had the same
+cells as now and the old conversion deck (5 ns steps, trtol 1); with the deck of now the 1.3 pF
+conversion there stopped at 208.002 us with 'timestep too small' (the same command on commit
+cf5be85), which `signoff/pending` lists. The 1.3 pF conversions of the current bench, started
+after 20 us of power-down instead of 200 us (`signoff sim signoff/flocdc.toml current --corner
+typ` on commit 2f8541b with START moved), read 1901 with DYN_PD high and 1867 low, the same codes
+and the same 15.468 uA as after 200 us.
 
 The conversion deck sets `xtrtol=7` and takes 100 ns steps between 5 ns windows at the CLK edges,
 the wakeup deck sets `xtrtol=7`, and the stability deck solves one operating point a case (failure

@@ -46,3 +46,9 @@ The conversion deck now caps the step at 100 ns and takes every CLK edge in step
 5 ns through a mark source with breakpoints every 5 ns from 10 ns before to 120 ns after each
 edge, with ngspice's trtol back at 7 (see the note on CI time on two cores). A single mark 20 ns
 before each edge was not enough: that run stopped at slow, 48 ns after an edge.
+
+At typical devices, 1.08 V and -40 C, off the signoff corners, that deck stopped the 1.3 pF
+conversion at 208.002 us, at the end of a CLK fall, with 'timestep too small' and no cause
+recorded (`signoff sim crossings/flocdc.toml convert3 --corner typ_cold_low` on commit cf5be85).
+The 5 ns deck at trtol 1 had converted there on commit 2f8541b with the same cells. Not mended
+yet; it stands in `signoff/pending`.
