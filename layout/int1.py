@@ -380,8 +380,10 @@ def build_items():
 
 
 def flatten(names, items):
-    """Row order with substrate or well taps: at both ends and the middle of every matched
-    group, so that it stays symmetric, and every TAP_EVERY um among the single devices."""
+    """Row order with substrate or well taps: between every two units of a matched group and at
+    its ends, so that every unit has the same neighbours, and every TAP_EVERY um among the single
+    devices. No part of an active area may lie over 20 um from a tap (LU.a, LU.b): a unit of the
+    NMOS input pair is 17.8 um wide and 9 um tall, so it needs a tap on each side."""
     placed = []
     for name in names:
         if not isinstance(items[name], tuple):
@@ -392,9 +394,8 @@ def flatten(names, items):
         taps = iter(range(1000))
         placed.append(tap(f"{name}_tap{next(taps)}", model))
         for group in groups:
-            half = len(group) // 2
-            placed += group[:half] + [tap(f"{name}_tap{next(taps)}", model)] + group[half:]
-            placed.append(tap(f"{name}_tap{next(taps)}", model))
+            for unit in group:
+                placed += [unit, tap(f"{name}_tap{next(taps)}", model)]
         since = 0.0
         for index, item in enumerate(singles):
             placed.append(item)

@@ -36,8 +36,9 @@ Metal2 across its middle. The input pairs and the cascodes of OTA1 are split int
 | MNIA, MNIB | D A B B A D | 36u/4u, ng=4 |
 | MNCA, MNCB | A B B A | 30u/2u, ng=4 |
 
-D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit at both ends
-and in the middle of each pair, and every 15 um among the other devices. The rhigh resistors are
+D is a one-finger dummy with every terminal on its rail. Well or substrate taps sit between every
+two units of each pair and at its ends, and every 15 um among the other devices, so that no part of
+an active area lies over 20 um from a tap (LU.a, LU.b). The rhigh resistors are
 drawn as segments in series: R1 as ten of 22 um, R2 as ten of 19 um, and the wake branches' R3 and
 R4 as two of 13.75 um and four of 20.5 um.
 
