@@ -76,6 +76,13 @@ other benches are the same in both commits. Where integrator 1 is in a bench it 
 its extracted layout (DRC clean, LVS match), and every other block from its schematic, so signoff
 labels those rows as met or missed on the schematic. No row comes from the model yet.
 
+Commit e3a1b82 then put a substrate or well tap between every two units of each matched pair in
+the integrator 1 layout, so that no part of an active area lies over 20 um from a tap (failure
+note on substrate taps too far from the NMOS input pair); the cell became 14 um wider. On that
+commit `signoff run signoff/int1.toml` gave OTA1 phase margins of 72.5 / 73.1 / 72.0 deg (typ /
+slow / fast) and `make convert3` the typical codes 880 / 1901 / 2922, as in the table. The other
+figures in the table are of the layout before the taps.
+
 | row (limit) | typ | slow | fast | bench | netlist | run |
 | --- | --- | --- | --- | --- | --- | --- |
 | codes at 1.0 / 1.3 / 1.6 pF, START after 200 us of power-down (ideal 853 / 1877 / 2901 at typ) | 880 / 1901 / 2922 | 551 / 1477 / 2405 | 1245 / 2371 / 3492 | convert3 | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |

@@ -59,19 +59,19 @@ The other capacitors are single PCells.
 
 ## Results
 
-Run with `signoff run signoff/int1.toml` in the `.ci/run` of commit 2f8541b (verdict OPEN, only its
-phase-margin row is open):
+Run with `signoff run signoff/int1.toml` on commit e3a1b82 (verdict OPEN, only its phase-margin
+row is open):
 
 | check | result |
 | --- | --- |
 | drc (kit KLayout deck, one thread) | 0 errors |
 | lvs | match |
-| area | int1.area_um2 = 119837 (618.8 um x 193.7 um) |
-| wiring capacitance | int1.wiring_fF = 2477 |
+| area | int1.area_um2 = 122556 (632.8 um x 193.7 um) |
+| wiring capacitance | int1.wiring_fF = 2519 |
 | planted layout fault | caught by lvs |
 
 OTA1's phase margin on the extracted integrator, with bias, int2 and the comparator as
-schematics, is 72.5 deg at typical, 73.2 at slow and 72.0 at fast in the same run (the hold case
+schematics, is 72.5 deg at typical, 73.1 at slow and 72.0 at fast in the same run (the hold case
 is the worst in each), against the 60 deg of its row. signoff counts the row as met on the
 schematic only, because the bench holds blocks that are not drawn.
 
@@ -81,13 +81,13 @@ and shields):
 
 | net | extracted | former estimate |
 | --- | --- | --- |
-| TOP | 163 | 50 |
-| SUM | 130 | 15 |
-| INN | 205 | 15 |
-| OUTP | 145 | 30 |
-| OUTN | 250 | 30 |
+| TOP | 167 | 50 |
+| SUM | 129 | 15 |
+| INN | 208 | 15 |
+| OUTP | 149 | 30 |
+| OUTN | 251 | 30 |
 
-The gate nodes GPA and GPB carry 120 and 111 fF, most of it the Metal5 bottom plates of CPA and
+The gate nodes GPA and GPB carry 123 and 115 fF, most of it the Metal5 bottom plates of CPA and
 CPB, whose top plates face the inputs as the schematic orders them. OTA1's wake branches and
 power-down clamps added nine nets to the channel, which made it 73 um wider and every track that
 spans it longer.
