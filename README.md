@@ -67,50 +67,41 @@ OTA2 in phase 1, each until its output has been sampled; DYN_PD low keeps both o
 
 ## Results
 
-Each figure below comes from the `.ci/run` of commit 7389ef4 (2026-12-25, 8 cores) on a clean
-clone with an empty HOME, simulated in ngspice 45 with the kit's models, except the flow rows and
-the one row named under the table. That run ended SIGNOFF FAIL only because the flow bench stopped
-at once under the parallel make (failure note on the flow under a parallel make); the flow rows
-come from `MAKEFLAGS=-j2 flow/run.sh` on commit cf5be85, which mends that, and the circuits and
-other benches are the same in both commits. Where integrator 1 is in a bench it is simulated from
-its extracted layout (DRC clean, LVS match), and every other block from its schematic, so signoff
-labels those rows as met or missed on the schematic. No row comes from the model yet.
-
-Commit e3a1b82 then put a substrate or well tap between every two units of each matched pair in
-the integrator 1 layout, so that no part of an active area lies over 20 um from a tap (failure
-note on substrate taps too far from the NMOS input pair); the cell became 14 um wider. On that
-commit `signoff run signoff/int1.toml` gave OTA1 phase margins of 72.5 / 73.1 / 72.0 deg (typ /
-slow / fast) and `make convert3` the typical codes 880 / 1901 / 2922, as in the table. The other
-figures in the table are of the layout before the taps.
+Each figure below comes from the `.ci/run` of commit d27999d (2026-12-26, 8 cores, 2,562 s) on a
+clean clone with an empty HOME, simulated in ngspice 45 with the kit's models; the commits after it
+change only documents. That run ended SIGNOFF OPEN, with every missed row in `signoff/pending`.
+Where integrator 1 is in a bench it is simulated from its extracted layout (DRC clean, LVS match),
+and every other block from its schematic, so signoff labels those rows as met or missed on the
+schematic. No row comes from the model yet.
 
 | row (limit) | typ | slow | fast | bench | netlist | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| codes at 1.0 / 1.3 / 1.6 pF, START after 200 us of power-down (ideal 853 / 1877 / 2901 at typ) | 880 / 1901 / 2922 | 551 / 1477 / 2405 | 1245 / 2371 / 3492 | convert3 | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| midpoint error (at most 4 LSB) | 0 LSB | 1 LSB | 2.5 LSB | convert3 | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| span error, typical (at most 3 %) | 0.293 % |  |  | convert3 | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| span error (at most 15 %) | 0.293 % | 9.473 % | 9.717 % | convert3 | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| OTA1 phase margin (at least 60 deg) | 72.0 deg (worst of three) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| OTA1 CMFB phase margin (at least 45 deg) | 76.5 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| OTA2 phase margin (at least 60 deg) | 66.8 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) |  |  | startup | schematic (bias) | `.ci/run` of 7389ef4 |
-| wake-up (at most 10 us) | no figure: Vcm 1.01 % off when RUN rises in the first wake | no figure: Vcm 1.18 % off | 8.002 us | wakeup | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| power-down current (at most 100 nA, fast) |  |  | 70.884 nA | powerdown | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.83 mV (worst) |  |  | mismatch | schematic (OTA1) | `.ci/run` of 7389ef4 |
-| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 16.8 mV (worst) |  |  | mismatch | schematic (OTA1) | `.ci/run` of 7389ef4 |
-| supply current over a whole conversion (at most 16 uA) | 15.469 uA |  |  | current | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| current with in-cycle power-down over without (at most 0.88) | 0.7340 |  |  | current | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 35 LSB (1901 / 1866) |  |  | current | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.5, OTA2 54.6 dB | OTA1 55.6, OTA2 58.2 dB | OTA1 46.0, OTA2 46.3 dB | gain | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.058 mV | 0.072 mV | 0.173 mV | drift | int1 extracted, rest schematic | `.ci/run` of 7389ef4 |
-| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator | schematic | `.ci/run` of 7389ef4 |
-| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator | schematic | `.ci/run` of 7389ef4 |
-| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases | schematic | `.ci/run` of 7389ef4 |
-| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases | schematic | `.ci/run` of 7389ef4 |
-| controller bench mismatches (none) | 0 (8,334 conversions) |  |  | logic | RTL in Icarus | `.ci/run` of 7389ef4 |
-| controller outputs unknown after reset (none) | 0 |  |  | logic | RTL in Icarus | `.ci/run` of 7389ef4 |
-| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns |  |  | flow | routed netlist, OpenROAD | `flow/run.sh` on cf5be85 |
-| controller routing violations (none) | 0 |  |  | flow | routed netlist, OpenROAD | `flow/run.sh` on cf5be85 |
+| codes at 1.0 / 1.3 / 1.6 pF, START after 200 us of power-down (ideal 853 / 1877 / 2901 at typ) | 880 / 1901 / 2922 | 552 / 1477 / 2405 | 1245 / 2371 / 3492 | convert3 | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| midpoint error (at most 4 LSB) | 0 LSB | 1.5 LSB | 2.5 LSB | convert3 | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| span error, typical (at most 3 %) | 0.293 % |  |  | convert3 | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| span error (at most 15 %) | 0.293 % | 9.521 % | 9.717 % | convert3 | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| OTA1 phase margin (at least 60 deg) | 72.0 deg (worst of three) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| OTA1 CMFB phase margin (at least 45 deg) | 76.5 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| OTA2 phase margin (at least 60 deg) | 66.8 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| OTA2 CMFB phase margin (at least 45 deg) | 92.3 deg (worst) |  |  | stability | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| bias current after a 1 ms ramp over release (0.9 to 1.1) | 1.00 (worst) |  |  | startup | schematic (bias) | `.ci/run` of d27999d |
+| wake-up (at most 10 us) | no figure: Vcm 1.01 % off when RUN rises in the first wake | no figure: Vcm 1.19 % off | 8.002 us | wakeup | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| power-down current (at most 100 nA, fast) |  |  | 70.321 nA | powerdown | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| OTA1 offset, 30 seeds (within +-10 mV at 3 sigma) | 0.83 mV (worst) |  |  | mismatch | schematic (OTA1) | `.ci/run` of d27999d |
+| OTA1 output common mode, 30 seeds (at most 20 mV sigma) | 16.8 mV (worst) |  |  | mismatch | schematic (OTA1) | `.ci/run` of d27999d |
+| supply current over a whole conversion (at most 16 uA) | 15.472 uA |  |  | current | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| current with in-cycle power-down over without (at most 0.88) | 0.7339 |  |  | current | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| codes at 1.3 pF with DYN_PD high and low, difference (project row, at most 3 LSB) | 35 LSB (1901 / 1866) |  |  | current | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| OTA gain over +-80 mV per output (project rows, at least 70 dB) | OTA1 52.6, OTA2 54.6 dB | OTA1 55.6, OTA2 58.2 dB | OTA1 46.0, OTA2 46.3 dB | gain | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| summing-node drift over 128 cycles, 10 mV OTA1 offset (project row, at most 0.1 mV) | 0.015 mV | 0.052 mV | 0.178 mV | drift | int1 extracted, rest schematic | `.ci/run` of d27999d |
+| comparator decision, 1 mV of U2 or weighted U1 (project row, at most 30 ns) | 1.82 ns | 17.6 ns | 1.14 ns | comparator | schematic | `.ci/run` of d27999d |
+| comparator decisions of the wrong sign (project row, none) | 0 | 0 | 0 | comparator | schematic | `.ci/run` of d27999d |
+| non-overlap of P1 and P2 (project row, at least 20 ns) | 24.5 ns | 28.1 ns | 21.6 ns | phases | schematic | `.ci/run` of d27999d |
+| OTA enables, reset and REFDN at a wrong level (project row, none) | 0 | 0 | 0 | phases | schematic | `.ci/run` of d27999d |
+| controller bench mismatches (none) | 0 (8,334 conversions) |  |  | logic | RTL in Icarus | `.ci/run` of d27999d |
+| controller outputs unknown after reset (none) | 0 |  |  | logic | RTL in Icarus | `.ci/run` of d27999d |
+| controller setup / hold slack, slow and fast Liberty, 5% derate (at least 0) | 8.03 / 0.11 ns |  |  | flow | routed netlist, OpenROAD | `.ci/run` of d27999d |
+| controller routing violations (none) | 0 |  |  | flow | routed netlist, OpenROAD | `.ci/run` of d27999d |
 
 Where a row shows one figure for several corners it is the worst, as signoff reports it. The
 decoder's code equals the controller's CODE in every conversion above. Every row that is missed
@@ -133,15 +124,16 @@ and the same 15.468 uA as after 200 us.
 
 The conversion deck sets `xtrtol=7` and takes 100 ns steps between 5 ns windows at the CLK edges,
 the wakeup deck sets `xtrtol=7`, and the stability deck solves one operating point a case (failure
-note on CI time on two cores). In the `.ci/run` of commit 7389ef4 a whole conversion took 1,858 to
-2,148 s of CPU (31 to 36 CPU-minutes) with fourteen ngspice runs sharing the 8 cores, and the
-whole run 4,166 s of wall time. The project's CI ran the same commit in 4,596 s and stopped at the
-same flow bench; commit f377a33, with the circuits and old decks of commit 2f8541b (4,085 to 4,667
-s of CPU a conversion, 8,886 s on 8 cores here), had not ended there in 120 minutes. The one
-`.ci/run` timed here under `taskset -c 0,1` is of commit 8bbb6e0, which also held single-device
-resistors that were later taken back: after 120 minutes it had ended only int1's configuration and
-was still in the first two corners of convert3, so this machine's two cores need well over 120
-minutes for the run. These figures are in `signoff/pending`.
+note on CI time on two cores). In the `.ci/run` of commit d27999d a whole conversion took 1,127 to
+1,287 s of CPU with the other benches sharing the 8 cores, and the whole run 2,562 s of wall
+time; the `.ci/run` of commit 7389ef4, with the same decks, had taken 4,166 s here and 4,596 s on
+the project's CI, with 1,858 to 2,148 s of CPU a conversion. The `.ci/run` of commit d27999d
+timed here under `taskset -c 0,1` (clean clone, empty HOME, `timeout 7200`) was cut at 120
+minutes: it had ended int1's configuration (SIGNOFF OPEN, in about 10 minutes), convert3 at all
+three corners and the current bench, and was in the wakeup and powerdown benches, with
+stability, gain, drift, comparator, phases, mismatch, start-up, logic and flow still to run. So
+this machine's two cores need more than 120 minutes for the run. These figures are in
+`signoff/pending`.
 
 ## Running it
 
